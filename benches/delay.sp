@@ -6,14 +6,15 @@ Estrix delay bench: deglitch, latched discharge, release delay, output (delay + 
 * PTAT (x0.78 at -40 C, x1.33 at 125 C), with a 50 mV compliance knee.
 * The chain is delay -> schmitt -> outdrv, RESET_N (rst) loaded by 100 kOhm
 * to the rail and 20 pF. Events on cok (all low pulses measured at half level):
-*    10 us      cok rises: power-up release
+*    10 us      cok rises; GOOD waits for the blanking (bgok) after dok
 *   230-245 us  released and settled: iq_ua
 *   250 us      dip of width {tdip}: release measured from cok's return
 *   480 us      one 100 ns low pulse
 *   500-549 us  50 such pulses at 1 MHz
 *   580 us      cok falls and stays low: assert_us, and the deglitch time
 * Figures:
-*   release_us            cok rising (half rail) to rst above 0.7 vdd
+*   blank_us              dok rising to bgok rising (half rail): T_b
+*   release_us            bgok rising to rst above 0.7 vdd
 *   iq_ua                 rail current, released, less the pull-up's current
 *                         (includes the 0.2 uA ib that the delay's diode takes)
 *   glitch_ok             1 when the single 100 ns pulse moves neither vcap
@@ -23,7 +24,7 @@ Estrix delay bench: deglitch, latched discharge, release delay, output (delay + 
 *   assert_us             cok falling (half rail) to rst below 0.3 V
 *   deglitch_us           cok falling to the deglitched GOOD (xdly.gd) falling
 *   release_after_dip_us  the deglitch time is taken from a first run; a second
-*                         run repeats the dip with a width of that time + 30 ns
+*                         run repeats the dip with a width of that time + 60 ns
 *                         (just long enough to pass the deglitch) and measures
 *                         from cok's return to rst above 0.7 vdd; dip_vcap_min_mv
 *                         and dip_rst_min_v show that the dip passed
@@ -61,7 +62,8 @@ rck ctr cok 10k
 * bias sink: PTAT, with a compliance knee so it cannot pull ib below ground
 bib ib 0 i = {ib27}*(temper+273.15)/300.15*(1-exp(-max(v(ib),0)/0.05))
 
-xdly vdd 0 cok dok ib vcap delay
+xdly vdd 0 cok dok ib vcap good delay
+cgood good 0 20f
 xsch vdd 0 vcap rel schmitt
 xout vdd 0 rel dok rst outdrv
 * schmitt thresholds, apart from the chain
@@ -73,18 +75,21 @@ rpu vdd rst 100k
 cl rst 0 20p
 
 .tran 10n {tstop} 0 50n
-.save v(vdd) v(cok) v(rst) v(vcap) v(xdly.gd) v(xdly.q) i(vsup) v(tri) v(stout) i(vst)
+.save v(vdd) v(cok) v(dok) v(rst) v(vcap) v(xdly.gd) v(xdly.q) v(xdly.bgok) v(good) i(vsup) v(tri) v(stout) i(vst)
 
 .control
 run
 let vd = v(vdd)[length(v(vdd))-1]
 let vh = vd/2
 let v7 = 0.7*vd
-* power-up release
-meas tran t_c1 when v(cok)=vh rise=1
+* blanking, then the power-up release from the end of blanking
+meas tran t_d1 when v(dok)=vh rise=1
+meas tran t_b1 when v(xdly.bgok)=vh rise=1 td=$&t_d1
+let blank_us = (t_b1 - t_d1)*1e6
+echo "blank_us = $&blank_us"
 meas tran t_r1 when v(rst)=v7 rise=1
-if (t_r1 > t_c1)
-  let release_us = (t_r1 - t_c1)*1e6
+if (t_r1 > t_b1)
+  let release_us = (t_r1 - t_b1)*1e6
   echo "release_us = $&release_us"
 end
 * schmitt thresholds
@@ -141,7 +146,7 @@ if (t_gf > t_cf)
   let deglitch_us = (t_gf - t_cf)*1e6
   echo "deglitch_us = $&deglitch_us"
   * second run: the dip just long enough to pass the deglitch
-  let tdip2 = t_gf - t_cf + 30n
+  let tdip2 = t_gf - t_cf + 60n
   * the next run makes a new plot: carry the numbers over as shell variables
   set tdip2v = $&tdip2
   set vhv = $&vh

@@ -62,4 +62,5 @@ xcu u vdd cap_cmim w=18u l=18u                  ; Cu ~0.48 pF: rail ramp rate in
 xdu u u vss vss sg13_hv_nmos w=1u l=1u          ; rate diode (no current without a ramp)
 xk3 kcore s m3 vss sg13_hv_nmos w=2u l=1u       ; rate kick's switch: only while s is high
 xk4 m3 u vss vss sg13_hv_nmos w=10u l=1u        ; rate mirror, x10: ~4.8 pF x dV/dt off vg (x6: 3.4% low at 2.3 V on 100 us ramps; x10: 9% overshoot, ff 10 us)
+xsh u vref vss vss sg13_hv_nmos w=4u l=1u
 .ends bgstart

@@ -1,33 +1,92 @@
-* delay: GOOD = COK.DOK, deglitched, latched discharge and starved charge of
-* VCAP. Rail-supplied, all sg13_hv, no static current but the bias.
-* Ports:
-*   vdd, vss  the rail and ground
-*   cok       1 = rail above the trip (comparator output), rail levels
-*   dok       1 = rail high enough for a valid bandgap (uvdet), rail levels
-*   ib        bias input: a sink of ~0.2 uA (PTAT) drawn out of this port by
-*             the bandgap's NMOS; taken here with a PMOS diode on vdd
-*   vcap      the timing capacitor: 0 V while reset is held, ramps to the
-*             rail at ib/2 / 3.46 pF (~29 mV/us at 27 C) once GOOD has held;
-*             to the schmitt
-* Operation:
-*   nd = NAND(cok, dok) feeds an rppd/cap_cmim low-pass (tau ~0.35 us) and a
-*   Schmitt (thresholds ~1/3, 2/3 of the rail): gd = 1 once GOOD has held
-*   ~0.4 us, gd = 0 once NOT GOOD has held ~0.4 us. Pulses of tens to a few
-*   hundred ns never reach the discharge (design review DR-7).
-*   Discharge latch q (1 = empty VCAP): set by gd = 0 (set dominant), cleared
-*   only when gd = 1 and x = 1, x being a low-threshold sense of VCAP (a wide
-*   NMOS against a ~10 nA pull-up: x rises once VCAP < ~0.2-0.55 V, and the
-*   nA pull-up takes ~1-2 us to lift x, during which the strong discharge
-*   takes VCAP to 0 V). So any GOOD = 0 that passes the deglitch empties VCAP fully
-*   and every release takes the full delay.
-*   q = 0: the starved mirror charges VCAP with ib/2; q = 1: a strong NMOS
-*   empties VCAP in a few ns and the charge path is switched off.
-.subckt delay vdd vss cok dok ib vcap
-* ---- GOOD = COK.DOK, inverted: nd = 1 when the rail is not good ----------
+* delay: blanking, GOOD deglitch, latched discharge and starved charge of VCAP
+.subckt delay vdd vss cok dok ib vcap good
+* ---- blanking: bgok rises T_b after dok, falls at once with dok
+* VREF settles within 0.3% some 30-35 us after dok on fast ramps at every
+* corner; until then the comparator's decision is not trusted, so GOOD stays
+* 0 and the divider stays on the rising-trip ratio. cb is charged with ib/16
+* and compared with vt = ib x R_t, so T_b = 16 R_t C_b ~45 us whatever the
+* temperature: a threshold from the rail or a Vth would make T_b track the
+* PTAT current (18 us at ff, 125 C against 52 us at ss, -40 C).
+xdi1 dokb dok vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; minimum inverter
+xdi2 dokb dok vss vss sg13_hv_nmos w=0.5u l=0.5u ; minimum inverter
+
+* threshold vt = ib x R_t ~0.44 V
+xtp1 vt ib vdd vdd sg13_hv_pmos w=1u l=10u       ; delay diode unit, ib/2
+xtp2 vt ib vdd vdd sg13_hv_pmos w=1u l=10u       ; second unit: ib in R_t
+* R_t: 40 units of 52 k, 2.08 M
+xrt1 vt rt1 vss rppd w=0.5u l=100u b=0
+xrt2 rt1 rt2 vss rppd w=0.5u l=100u b=0
+xrt3 rt2 rt3 vss rppd w=0.5u l=100u b=0
+xrt4 rt3 rt4 vss rppd w=0.5u l=100u b=0
+xrt5 rt4 rt5 vss rppd w=0.5u l=100u b=0
+xrt6 rt5 rt6 vss rppd w=0.5u l=100u b=0
+xrt7 rt6 rt7 vss rppd w=0.5u l=100u b=0
+xrt8 rt7 rt8 vss rppd w=0.5u l=100u b=0
+xrt9 rt8 rt9 vss rppd w=0.5u l=100u b=0
+xrt10 rt9 rt10 vss rppd w=0.5u l=100u b=0
+xrt11 rt10 rt11 vss rppd w=0.5u l=100u b=0
+xrt12 rt11 rt12 vss rppd w=0.5u l=100u b=0
+xrt13 rt12 rt13 vss rppd w=0.5u l=100u b=0
+xrt14 rt13 rt14 vss rppd w=0.5u l=100u b=0
+xrt15 rt14 rt15 vss rppd w=0.5u l=100u b=0
+xrt16 rt15 rt16 vss rppd w=0.5u l=100u b=0
+xrt17 rt16 rt17 vss rppd w=0.5u l=100u b=0
+xrt18 rt17 rt18 vss rppd w=0.5u l=100u b=0
+xrt19 rt18 rt19 vss rppd w=0.5u l=100u b=0
+xrt20 rt19 rt20 vss rppd w=0.5u l=100u b=0
+xrt21 rt20 rt21 vss rppd w=0.5u l=100u b=0
+xrt22 rt21 rt22 vss rppd w=0.5u l=100u b=0
+xrt23 rt22 rt23 vss rppd w=0.5u l=100u b=0
+xrt24 rt23 rt24 vss rppd w=0.5u l=100u b=0
+xrt25 rt24 rt25 vss rppd w=0.5u l=100u b=0
+xrt26 rt25 rt26 vss rppd w=0.5u l=100u b=0
+xrt27 rt26 rt27 vss rppd w=0.5u l=100u b=0
+xrt28 rt27 rt28 vss rppd w=0.5u l=100u b=0
+xrt29 rt28 rt29 vss rppd w=0.5u l=100u b=0
+xrt30 rt29 rt30 vss rppd w=0.5u l=100u b=0
+xrt31 rt30 rt31 vss rppd w=0.5u l=100u b=0
+xrt32 rt31 rt32 vss rppd w=0.5u l=100u b=0
+xrt33 rt32 rt33 vss rppd w=0.5u l=100u b=0
+xrt34 rt33 rt34 vss rppd w=0.5u l=100u b=0
+xrt35 rt34 rt35 vss rppd w=0.5u l=100u b=0
+xrt36 rt35 rt36 vss rppd w=0.5u l=100u b=0
+xrt37 rt36 rt37 vss rppd w=0.5u l=100u b=0
+xrt38 rt37 rt38 vss rppd w=0.5u l=100u b=0
+xrt39 rt38 rt39 vss rppd w=0.5u l=100u b=0
+xrt40 rt39 vss vss rppd w=0.5u l=100u b=0
+
+* timing capacitor, charged with ib/16
+xbc1 b1 ib vdd vdd sg13_hv_pmos w=1u l=10u       ; eight unit in series: ib/16
+xbc2 b2 ib b1 vdd sg13_hv_pmos w=1u l=10u        ; series unit
+xbc3 b3 ib b2 vdd sg13_hv_pmos w=1u l=10u        ; series unit
+xbc4 b4 ib b3 vdd sg13_hv_pmos w=1u l=10u        ; series unit
+xbc5 b5 ib b4 vdd sg13_hv_pmos w=1u l=10u        ; series unit
+xbc6 b6 ib b5 vdd sg13_hv_pmos w=1u l=10u        ; series unit
+xbc7 b7 ib b6 vdd sg13_hv_pmos w=1u l=10u        ; series unit
+xbc8 cb ib b7 vdd sg13_hv_pmos w=1u l=10u        ; series unit
+xbr cb dokb vss vss sg13_hv_nmos w=1u l=0.5u     ; empties cb in ns while dok = 0
+xcb cb vss cap_cmim w=29.4u l=29.4u              ; C_b 1.30 pF
+
+* comparator cb > vt: PMOS pair, inputs down to 0 V
+xbt bs ib vdd vdd sg13_hv_pmos w=1u l=10u        ; tail, ib/2
+xbp1 bd vt bs bs sg13_hv_pmos w=4u l=4u          ; 16 um2: a few mV of offset on 0.44 V
+xbp2 bo cb bs bs sg13_hv_pmos w=4u l=4u          ; 16 um2
+xbn1 bd bd vss vss sg13_hv_nmos w=1u l=4u        ; mirror diode
+xbn2 bo bd vss vss sg13_hv_nmos w=1u l=4u        ; bo high while cb < vt
+xbl bgp ib vdd vdd sg13_hv_pmos w=1u l=10u       ; second stage load, ib/2
+xbg bgp bo vss vss sg13_hv_nmos w=1u l=1u        ; bgp = 1 once cb > vt
+xbo1 bgb bgp vdd vdd sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverter
+xbo2 bgb bgp vss vss sg13_hv_nmos w=0.5u l=0.5u  ; minimum inverter
+xbo3 bgok bgb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; minimum inverter
+xbo4 bgok bgb vss vss sg13_hv_nmos w=0.5u l=0.5u ; minimum inverter
+
+* ---- nd = NAND(cok, dok, bgok): 1 while the rail is not good
 xga1 nd cok vdd vdd sg13_hv_pmos w=0.5u l=0.5u   ; minimum device: drives only the 180k filter
 xga2 nd dok vdd vdd sg13_hv_pmos w=0.5u l=0.5u   ; minimum device
+xga5 nd bgok vdd vdd sg13_hv_pmos w=0.5u l=0.5u  ; minimum device
 xga3 nd cok na vss sg13_hv_nmos w=0.5u l=0.5u    ; minimum device (Ron << 180k even stacked)
-xga4 na dok vss vss sg13_hv_nmos w=0.5u l=0.5u   ; minimum device
+xga4 na dok nb vss sg13_hv_nmos w=0.5u l=0.5u    ; minimum device
+xga6 nb bgok vss vss sg13_hv_nmos w=0.5u l=0.5u  ; minimum device
 * ---- deglitch: tau = 180k x 2.0 pF = 0.36 us, crossing at 1/3 or 2/3 of
 * the rail after ~1.1 tau = 0.4 us; a 100 ns pulse moves f by only ~0.8 V.
 xrf1 nd rf1 vss rppd w=0.5u l=173u              ; 90 kOhm (346 sq of 260 Ohm), first half
@@ -40,9 +99,11 @@ xs3 vdd gd s1 vss sg13_hv_nmos w=0.5u l=1.5u    ; feedback: 2u/1.5u sets VTH+ ~0
 xs4 s4 f vdd vdd sg13_hv_pmos w=0.5u l=2u       ; input stack
 xs5 gd f s4 vdd sg13_hv_pmos w=0.5u l=2u        ; input stack
 xs6 vss gd s4 vdd sg13_hv_pmos w=0.5u l=1.5u    ; feedback: sets VTH- ~0.30 vdd
-* gdn = NOT gd
+* gdn = NOT gd; good = gd, buffered for the divider's switch
 xi1 gdn gd vdd vdd sg13_hv_pmos w=0.5u l=0.5u   ; minimum inverter
 xi2 gdn gd vss vss sg13_hv_nmos w=0.5u l=0.5u   ; minimum inverter
+xi3 good gdn vdd vdd sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverter
+xi4 good gdn vss vss sg13_hv_nmos w=0.5u l=0.5u  ; minimum inverter
 * ---- discharge latch ----------------------------------------------------
 * qb = NOR(gdn, q)
 xo1 o1 gdn vdd vdd sg13_hv_pmos w=1u l=0.5u     ; series PMOS pair, 2x width

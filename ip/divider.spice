@@ -10,7 +10,7 @@
 *   2.958 V, 101 mV apart (Rh/Rbot = 5.6%, design review DR-2).
 * Ports: vdd, vss: the rail; tap: VTAP to the comparator's inp;
 *        cok: COK, 1 = rail good (opens the switch).
-.subckt divider vdd vss tap cok
+.subckt divider vdd vss tap good
 * Rtop: 83 units, vdd to tap (ratio set by unit counts, not by sizes)
 xrt1 vdd t1 vss rppd w=1u l=32.5u b=0   ; unit 8.5 k: 32.5 squares of 260 Ohm
 xrt2 t1 t2 vss rppd w=1u l=32.5u b=0
@@ -147,14 +147,14 @@ xrh1 n1 h1 vss rppd w=1u l=32.5u b=0
 xrh2 h1 h2 vss rppd w=1u l=32.5u b=0
 xrh3 h2 vss vss rppd w=1u l=32.5u b=0   ; half of the parallel pair
 xrh4 h2 vss vss rppd w=1u l=32.5u b=0   ; other half
-* Hysteresis switch across Rh, closed while cok = 0 (rising trip).
+* Hysteresis switch across Rh, closed while good = 0 (rising trip).
 * Ron < 2% of Rh (425 Ohm) at ss and 125 C with Vgs at the rising trip
 * (~2.95 V); L = 1 um rather than minimum to keep its off-leakage at 125 C
 * (Vds ~ 70 mV) far under 0.1% of the 2.7 uA string current.
-xmsw n1 cokb vss vss sg13_hv_nmos w=20u l=1u ng=4 ; Ron ~ 0.1-0.3 k at 2.9 V Vgs
-* Own inverter of cok (DR-1: the switch must close while cok = 0).
-xmip cokb cok vdd vdd sg13_hv_pmos w=1u l=1u      ; drives only the switch gate
-xmin cokb cok vss vss sg13_hv_nmos w=1u l=1u      ; ditto
+xmsw n1 goodb vss vss sg13_hv_nmos w=20u l=1u ng=4 ; Ron ~ 0.1-0.3 k at 2.9 V Vgs
+* own inverter of good
+xmip goodb good vdd vdd sg13_hv_pmos w=1u l=1u    ; drives only the switch gate
+xmin goodb good vss vss sg13_hv_nmos w=1u l=1u    ; drives only the switch gate
 * VTAP filter: Rthev = Rtop || (Rbot + Rh) = 257 k against the comparator's
 * input gate and the string's own distributed capacitance, about 0.8 pF:
 * tau ~0.2 us, no added capacitor. A 0.54 pF cap_cmim here (tau 0.35 us) made
