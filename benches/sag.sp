@@ -1,0 +1,50 @@
+Estrix sag bench: the rail sags between the trips while the release delay runs
+* The rail ramps from 0 V to {vdd} in 20 us. At 92 us, some 20-45 us into
+* the release delay (GOOD rises after the blanking), it sags to 2.92 V in
+* 1 us, under the rising trip but over the falling one, and stays there for
+* 150 us before it returns to {vdd}. GOOD already holds the divider on the
+* falling-trip ratio, so the delay must run on and release reset once.
+.include ip/bandgap.spice
+.include ip/estrix.spice
+
+.param tsag = 92u
+.param tend = 360u
+vsup vsrc 0 pwl(0 0 20u {vdd} {tsag} {vdd} {tsag + 1u} 2.92 {tsag + 150u} 2.92 {tsag + 151u} {vdd} {tend} {vdd})
+rsrc vsrc vdd 1
+xdut vdd 0 rst estrix
+rpu vdd rst 100k
+cl rst 0 20p
+
+* parameter probes
+vp_tsag p_tsag 0 {tsag}
+vp_tend p_tend 0 {tend}
+.save v(vdd) v(rst) v(xdut.good) v(xdut.cok) v(p_tsag) v(p_tend)
+.tran 0.1u {tend} 0 0.5u
+
+.control
+run
+let tsag = v(p_tsag)[0]
+let tend = v(p_tend)[0]
+meas tran t_1v2 when v(vdd)=1.2 rise=1
+
+* the delay's start and the sag's place in it
+let gh = v(xdut.good) - v(vdd)/2
+meas tran t_good when gh=0 rise=1 td=$&t_1v2
+let sag_into_delay_us = (tsag - t_good)*1e6
+let ch = v(xdut.cok) - v(vdd)/2
+meas tran t_trip when ch=0 rise=last to=$&t_good
+
+* one release, no reset after it
+let rel = v(rst) - v(vdd)/2
+meas tran t_rel when rel=0 rise=1 td=$&t_1v2
+let release_us = (t_rel - t_trip)*1e6
+meas tran v_at_release find v(vdd) at=$&t_rel
+let t_after = t_rel + 10u
+meas tran rst_after_min_v min v(rst) from=$&t_after to=$&tend
+
+echo "sag_into_delay_us = $&sag_into_delay_us"
+echo "release_us = $&release_us"
+echo "v_at_release = $&v_at_release"
+echo "rst_after_min_v = $&rst_after_min_v"
+.endc
+.end
