@@ -1,6 +1,6 @@
 # Estrix: the README's commands.
 #   make cycle   the whole circuit through its power cycle at the typical
-#                corner, with a plot (docs/plots/cycle.png)
+#                corner, with a plot (doc/plots/cycle.png)
 #   make test    everything CI runs: unit tests of the project's own
 #                measurement code, then `signoff run` on every configuration
 #                in signoff/, then the pending list
@@ -31,7 +31,7 @@ test: unit signoff pending
 
 cycle:
 	signoff sim signoff/estrix.toml cycle --corner typical --samples 0 --out build/signoff/cycle
-	$(PYTHON) docs/plot_cycle.py build/signoff/cycle/spec/cycle/typical/events.txt docs/plots/cycle.png
+	$(PYTHON) doc/plot_cycle.py build/signoff/cycle/spec/cycle/typical/events.txt doc/plots/cycle.png
 
 mismatch-bandgap:
 	@mkdir -p runs

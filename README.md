@@ -75,7 +75,7 @@ runs/mismatch-bandgap.log, schematic): sigma(VREF) = 4.1 mV, 0.40%.
 
 The main job, the whole circuit through its power cycle at the typical corner
 (0 to 3.3 V, a 1 us dip to 2.6 V, a slow fall through the trip and back, the
-ramp to 0 V), with a plot in docs/plots/cycle.png:
+ramp to 0 V), with a plot in doc/plots/cycle.png:
 
     make cycle
 
@@ -101,5 +101,5 @@ signoff/pending, which CI prints.
 reset-event measurement of the cycle and dip benches); `signoff/` the
 configuration, the locked limits copy and the pending list; `tests/` unit
 tests of the project's own measurement code (`tests/cases/` its inputs);
-`docs/` design notes, the design review table and plots; `runs/` recorded
+`doc/` design notes, the design review table and plots; `runs/` recorded
 results of long sweeps.
