@@ -1,45 +1,67 @@
 Estrix trip bench: falling trip and hysteresis on a slow rail sweep
-* What it measures and how:
-* The rail rises from 0 to {vdd} in 100 us through 1 Ohm, is held until reset
-* has been released, falls to 3.0 V at 2 V/ms, then sweeps slowly (0.2 V/ms)
-* down to 2.70 V and back up to 3.10 V, then returns to {vdd}.
-* fall_v  is the rail where RESET_N asserts (falls through 0.3 V): the trip
-*         that a user sees, so a detector that trips first cannot hide (DR-9).
-* rise_v  is the rail where COK rises again on the way up (RESET_N itself is
-*         released only after the delay, 30-200 us later).
-* hyst_mv = rise_v - fall_v.
-* Beside them: the rail at COK's falling edge, and whether DOK fell during the
-* sweep (dok_fell = 1) with the rail at its edge (DR-9), and the sweep rate.
-* RESET_N is loaded by 100 kOhm to the rail and 20 pF.
+* The rail rises to {vdd} in 20 us and is held until RESET_N is released,
+* drops at 5 V/ms to 2.96 V, just above the trip window, and then sweeps at
+* 0.2 V/ms. The sweep turns round 100 us after RESET_N asserts and climbs at
+* the same rate until COK rises again, so each run spends its time near its
+* own trips. fall_v is the rail where RESET_N asserts, rise_v the rail where
+* COK rises, hyst_mv their difference.
 .include ip/bandgap.spice
 .include ip/estrix.spice
 
-.param tsw = {400u + (vdd - 3.0)*0.5m}
-.param tbot = {tsw + 1.5m}
-.param ttop = {tbot + 2.0m}
-vsup vsrc 0 pwl(0 0 100u {vdd} 400u {vdd} {tsw} 3.0 {tbot} 2.70 {ttop} 3.10 {ttop + 50u} {vdd})
+.param vtop = 2.96
+.param rate = 200
+.param tsw = {350u + (vdd - vtop)/5000}
+
+* rail: ramp, hold, fast drop, then the turning sweep
+vsup vsrc vmid pwl(0 0 20u {vdd} 350u {vdd} {tsw} {vtop})
+bsweep vmid 0 v = v(sweep)
 rsrc vsrc vdd 1
 xdut vdd 0 rst estrix
 rpu vdd rst 100k
 cl rst 0 20p
-* parameter probes: the control block reads the sweep's times from these nodes
-vp_tsw  p_tsw  0 {tsw}
-vp_tbot p_tbot 0 {tbot}
-vp_ttop p_ttop 0 {ttop}
-.tran 0.5u {ttop + 60u} 0 1u
+
+* sweep integrator: falls at rate, turns once turn passes 1 V
+csweep sweep 0 1n
+bsweep_i 0 sweep i = 1n*rate*tanh(20*(v(turn) - 1))*u(time - tsw)
+
+* turn-round timer: 1 V per 100 us of asserted RESET_N in the sweep
+cturn turn 0 1n
+bturn_i 0 turn i = 1n*1e4*0.5*(1 + tanh((0.3 - v(rst))/0.02))*u(time - tsw)
+
+* end of run: 10 us after COK is high again past the turn
+cdone done 0 1n
+bdone_i 0 done i = 1n*1e5*u(v(turn) - 1.5)*0.5*(1 + tanh((v(xdut.cok) - 1.4)/0.05))
+
+* step pacer, off the circuit: a sine of fpace across 1 pF while a
+* comparator of the circuit is deciding, so that those edges are taken in
+* steps of a fraction of a microsecond; a 1 us step across them stops
+* ngspice. Windows: the main comparator within 3 mV of VREF or its second
+* stage between the rails, the blanking comparator within 15 mV, the
+* Schmitt's stage between the rails, and the first 40 us. A 1 us lag keeps
+* the window from switching within one Newton solve.
+.param fpace = 100k
+bwin_i 0 win i = 1f*(min(1, near(v(xdut.vtap) - v(xdut.vref), 3m) + mid(v(xdut.xcmp.y)) + near(v(xdut.xdly.cb) - v(xdut.xdly.vt), 15m) + mid(v(xdut.xsch.y)) + 0.5*(1 + tanh((40u - time)/1u))) - v(win))/1u
+cwin win 0 1f
+bpace pace 0 v = v(win)*sin(2*pi*fpace*time)
+cpace pace 0 1p
+.func near(d, w) = 0.5*(1 - tanh((abs(d) - w)/(w/4)))
+.func mid(y) = 0.25*(1 + tanh((y - 0.05)/5m))*(1 + tanh((v(vdd) - 0.05 - y)/5m))
+
+vp_tsw p_tsw 0 {tsw}
+.tran 0.5u 3.5m 0 1u
 
 .control
+stop when v(done) > 1
 run
 let tsw = v(p_tsw)[0]
-let tbot = v(p_tbot)[0]
-let ttop = v(p_ttop)[0]
 meas tran t_fall when v(rst)=0.3 fall=1 td=$&tsw
 meas tran fall_v find v(vdd) at=$&t_fall
 meas tran t_cokf when v(xdut.cok)=1.4 fall=1 td=$&tsw
 meas tran v_cok_fall find v(vdd) at=$&t_cokf
-meas tran t_rise when v(xdut.cok)=1.4 rise=1 td=$&tbot
+meas tran t_turn when v(turn)=1 rise=1
+meas tran t_rise when v(xdut.cok)=1.4 rise=1 td=$&t_turn
 meas tran rise_v find v(vdd) at=$&t_rise
-meas tran dok_min min v(xdut.dok) from=$&tsw to=$&ttop
+meas tran dok_min min v(xdut.dok) from=$&tsw to=$&t_rise
 let hyst_mv = (rise_v - fall_v)*1000
 let dok_fell = dok_min lt 1.0
 echo "fall_v = $&fall_v"
