@@ -1,10 +1,8 @@
 Estrix between bench: a rail that stops between the two trips
-* The rail ramps from 0 V to {vstop} in {tramp} and stays there for 300 us,
-* under the rising trip and above the falling one: reset must stay held.
-* Then the rail goes on to {vdd} in 10 us and reset must be released once.
 .include ip/bandgap.spice
 .include ip/estrix.spice
 
+* rail held 300 us between the trips, then on to {vdd}
 .param thold = {tramp + 300u}
 .param tend = {thold + 10u + 260u}
 vsup vsrc 0 pwl(0 0 {tramp} {vstop} {thold} {vstop} {thold + 10u} {vdd} {tend} {vdd})

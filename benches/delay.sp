@@ -1,44 +1,4 @@
-Estrix delay bench: deglitch, latched discharge, release delay, output (delay + schmitt + outdrv)
-* What it measures and how:
-* The rail is {vdd} through 1 Ohm (ramped from 0 V in 2 us at the start).
-* cok and dok come from bench sources through 10 kOhm with 10 ns edges; dok
-* rises at 3 us and stays high; ib is a bench current sink of 0.2 uA at 27 C,
-* PTAT (x0.78 at -40 C, x1.33 at 125 C), with a 50 mV compliance knee.
-* The chain is delay -> schmitt -> outdrv, RESET_N (rst) loaded by 100 kOhm
-* to the rail and 20 pF. Events on cok (all low pulses measured at half level):
-*    10 us      cok rises; GOOD waits for the blanking (bgok) after dok
-*   230-245 us  released and settled: iq_ua
-*   250 us      dip of width {tdip}: release measured from cok's return
-*   480 us      one 100 ns low pulse
-*   500-549 us  50 such pulses at 1 MHz
-*   580 us      cok falls and stays low: assert_us, and the deglitch time
-* Figures:
-*   blank_us              dok rising to bgok rising (half rail): T_b
-*   release_us            bgok rising to rst above 0.7 vdd
-*   iq_ua                 rail current, released, less the pull-up's current
-*                         (includes the 0.2 uA ib that the delay's diode takes)
-*   glitch_ok             1 when the single 100 ns pulse moves neither vcap
-*                         nor rst by more than 50 mV, else 0
-*   vcap_drop_mv          vcap before the 50-pulse train less its lowest
-*                         value during and just after it
-*   assert_us             cok falling (half rail) to rst below 0.3 V
-*   deglitch_us           cok falling to the deglitched GOOD (xdly.gd) falling
-*   release_after_dip_us  the deglitch time is taken from a first run; a second
-*                         run repeats the dip with a width of that time + 60 ns
-*                         (just long enough to pass the deglitch) and measures
-*                         from cok's return to rst above 0.7 vdd; dip_vcap_min_mv
-*                         and dip_rst_min_v show that the dip passed
-*   dip_vcap_restart_mv   VCAP when the discharge latch (xdly.q) lets go after
-*                         the dip: the charge restarts from (near) 0 V
-*   sch_vth_hi_v, sch_vth_lo_v  thresholds of a separate schmitt (xst, own
-*                         supply at {vdd}) on a 0-{vdd}-0 triangle of 100 us a
-*                         side, from 0 to 200 us, read where its output crosses
-*                         half the rail; sch_ipeak_ua its highest supply
-*                         current (a brief spike as it flips), sch_iavg_ua its
-*                         mean current over the 100 us rising side
-*   iq_hold_ua            rail current while reset is held (8-9.5 us, GOOD = 0,
-*                         VCAP empty), less the pull-up's current
-* Each figure is printed only from a measurement made in that run.
+Estrix delay bench: blanking, deglitch, release timer and output (delay, schmitt, outdrv)
 .include ip/delay.spice
 .include ip/schmitt.spice
 .include ip/outdrv.spice
@@ -47,29 +7,38 @@ Estrix delay bench: deglitch, latched discharge, release delay, output (delay + 
 .param tstop = 600u
 .param ib27 = 0.2u
 
+* rail, 2 us ramp
 vsup vsrc 0 pwl(0 0 2u {vdd})
 rsrc vsrc vdd 1
-* dok: high from 3 us
+
+* dok high from 3 us
 vdk dsrc 0 pwl(0 0 3u 0 3.01u {vdd})
 rdk dsrc dok 10k
-* cok: the base events, in series with the pulse train source
+
+* cok events
+* cok rises at 10 us, dips for {tdip} at 250 us, drops for 100 ns at 480 us,
+* drops 50 times at 1 MHz from 500 us and falls for good at 580 us.
 vck csrc 0 pwl(0 0 10u 0 10.01u {vdd}
 + 249.995u {vdd} 250.005u 0 {250u+tdip-5n} 0 {250u+tdip+5n} {vdd}
 + 479.995u {vdd} 480.005u 0 480.095u 0 480.105u {vdd}
 + 579.995u {vdd} 580.005u 0)
 vtr ctr csrc pulse(0 {-vdd} 499.995u 10n 10n 90n 1u 50)
 rck ctr cok 10k
+
 * bias sink: PTAT, with a compliance knee so it cannot pull ib below ground
 bib ib 0 i = {ib27}*(temper+273.15)/300.15*(1-exp(-max(v(ib),0)/0.05))
 
+* chain under test
 xdly vdd 0 cok dok ib vcap good delay
 cgood good 0 20f
 xsch vdd 0 vcap rel schmitt
 xout vdd 0 rel dok rst outdrv
+
 * schmitt thresholds, apart from the chain
 vst vdst 0 {vdd}
 vtri tri 0 pwl(0 0 100u {vdd} 200u 0)
 xst vdst 0 tri stout schmitt
+
 * load outside the IP
 rpu vdd rst 100k
 cl rst 0 20p
@@ -82,6 +51,7 @@ run
 let vd = v(vdd)[length(v(vdd))-1]
 let vh = vd/2
 let v7 = 0.7*vd
+
 * blanking, then the power-up release from the end of blanking
 meas tran t_d1 when v(dok)=vh rise=1
 meas tran t_b1 when v(xdly.bgok)=vh rise=1 td=$&t_d1
@@ -92,7 +62,8 @@ if (t_r1 > t_b1)
   let release_us = (t_r1 - t_b1)*1e6
   echo "release_us = $&release_us"
 end
-* schmitt thresholds
+
+* schmitt thresholds, triangle 0 to {vdd} to 0
 meas tran m_vhi find v(tri) when v(stout)=vh rise=1
 meas tran m_vlo find v(tri) when v(stout)=vh fall=1
 let sch_vth_hi_v = m_vhi
@@ -105,18 +76,22 @@ echo "sch_ipeak_ua = $&sch_ipeak_ua"
 meas tran m_isa avg i(vst) from=0 to=100u
 let sch_iavg_ua = -m_isa*1e6
 echo "sch_iavg_ua = $&sch_iavg_ua"
-* current while reset is held
+
+* current while reset is held, pull-up excluded
 meas tran m_ish avg i(vsup) from=8u to=9.5u
 meas tran m_vrh avg v(rst) from=8u to=9.5u
 meas tran m_vdh avg v(vdd) from=8u to=9.5u
 let iq_hold_ua = (-m_ish - (m_vdh - m_vrh)/100k)*1e6
 echo "iq_hold_ua = $&iq_hold_ua"
+
 * quiescent current, released
+* It counts the 0.2 uA of ib, which the delay's own diode takes.
 meas tran isup avg i(vsup) from=230u to=245u
 meas tran vrst_q avg v(rst) from=230u to=245u
 meas tran vdd_q avg v(vdd) from=230u to=245u
 let iq_ua = (-isup - (vdd_q - vrst_q)/100k)*1e6
 echo "iq_ua = $&iq_ua"
+
 * single 100 ns pulse
 meas tran vc_g0 find v(vcap) at=479u
 meas tran vc_gmin min v(vcap) from=479u to=490u
@@ -129,11 +104,13 @@ if ((vc_g0 - vc_gmin) < 0.05)
   end
 end
 echo "glitch_ok = $&glitch_ok"
+
 * train of 50
 meas tran vc_t0 find v(vcap) at=499u
 meas tran vc_tmin min v(vcap) from=499u to=560u
 let vcap_drop_mv = (vc_t0 - vc_tmin)*1e3
 echo "vcap_drop_mv = $&vcap_drop_mv"
+
 * assertion and the deglitch time
 meas tran t_cf when v(cok)=vh fall=last
 meas tran t_rf when v(rst)=0.3 fall=last

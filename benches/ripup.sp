@@ -1,13 +1,8 @@
 Estrix ripup bench: power-up on a rail that already carries square ripple
-* The rail ramps from 0 V to a {vdd} mean in 20 us with 300 mV peak-to-peak
-* square ripple at 100 kHz and 10 ns edges from the start, and keeps it to the
-* end. Reset must be released once, 30-200 us after the ripple's high level
-* first passes the rising trip, and never asserted after that. The rising
-* trip v_rise = VREF / k_r is read in this run, k_r from the means of VTAP and
-* the rail over one period while the blanking still holds the switch closed.
 .include ip/bandgap.spice
 .include ip/estrix.spice
 
+* 20 us ramp with 300 mVpp square ripple at 100 kHz from the start
 .param tend = 450u
 vsup vsrc vmid pwl(0 0 20u {vdd} {tend} {vdd})
 vrip1 vmid vm2 pulse(0 0.15 0 10n 10n 1 2)
@@ -29,6 +24,8 @@ let tlast = tend - 1u
 meas tran t_1v2 when v(vdd)=1.2 rise=1
 
 * rising trip of this run
+* k_r comes from the means of VTAP and the rail over one period, taken while
+* the blanking still holds the switch closed.
 meas tran vref_end find v(xdut.vref) at=$&tlast
 let dh = v(xdut.dok) - v(vdd)/2
 meas tran t_dok when dh=0 rise=1 td=$&t_1v2

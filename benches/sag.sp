@@ -1,12 +1,8 @@
 Estrix sag bench: the rail sags between the trips while the release delay runs
-* The rail ramps from 0 V to {vdd} in 20 us. At 92 us, some 20-45 us into
-* the release delay (GOOD rises after the blanking), it sags to 2.92 V in
-* 1 us, under the rising trip but over the falling one, and stays there for
-* 150 us before it returns to {vdd}. GOOD already holds the divider on the
-* falling-trip ratio, so the delay must run on and release reset once.
 .include ip/bandgap.spice
 .include ip/estrix.spice
 
+* sag to 2.92 V for 150 us, 20-45 us into the release delay
 .param tsag = 92u
 .param tend = 360u
 vsup vsrc 0 pwl(0 0 20u {vdd} {tsag} {vdd} {tsag + 1u} 2.92 {tsag + 150u} 2.92 {tsag + 151u} {vdd} {tend} {vdd})

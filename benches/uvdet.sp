@@ -1,4 +1,4 @@
-* uvdet bench
+Estrix uvdet bench: DOK thresholds, Q2's bias and ripple
 
 * slow sweep through the thresholds
 * At 0.5 mV/us the comparison lags about 40 mV, so v_det reads that much

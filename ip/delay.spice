@@ -1,19 +1,16 @@
-* delay: blanking, GOOD deglitch, latched discharge and starved charge of VCAP
+* delay: blanking, GOOD deglitch and release timer
 .subckt delay vdd vss cok dok ib vcap good
-* ---- blanking: bgok rises T_b after dok, falls at once with dok
-* VREF settles within 0.3% some 30-35 us after dok on fast ramps at every
-* corner; until then the comparator's decision is not trusted, so GOOD stays
-* 0 and the divider stays on the rising-trip ratio. cb is charged with ib/16
-* and compared with vt = ib x R_t, so T_b = 16 R_t C_b ~45 us whatever the
-* temperature: a threshold from the rail or a Vth would make T_b track the
-* PTAT current (18 us at ff, 125 C against 52 us at ss, -40 C).
-xdi1 dokb dok vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; minimum inverter
-xdi2 dokb dok vss vss sg13_hv_nmos w=0.5u l=0.5u ; minimum inverter
 
-* threshold vt = ib x R_t ~0.44 V
+* blanking timer, bgok rises T_b after dok
+* cb charges with ib/16 up to vt = ib x R_t, so T_b = 16 R_t C_b (about
+* 45 us) and does not follow the PTAT bias. bgok falls with dok.
+xdi1 dokb dok vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; minimum inverter
+xdi2 dokb dok vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* threshold vt, about 0.44 V
 xtp1 vt ib vdd vdd sg13_hv_pmos w=1u l=10u       ; delay diode unit, ib/2
 xtp2 vt ib vdd vdd sg13_hv_pmos w=1u l=10u       ; second unit: ib in R_t
-* R_t: 40 units of 52 k, 2.08 M
+* R_t, 40 units of 52 k
 xrt1 vt rt1 vss rppd w=0.5u l=100u b=0
 xrt2 rt1 rt2 vss rppd w=0.5u l=100u b=0
 xrt3 rt2 rt3 vss rppd w=0.5u l=100u b=0
@@ -55,82 +52,85 @@ xrt38 rt37 rt38 vss rppd w=0.5u l=100u b=0
 xrt39 rt38 rt39 vss rppd w=0.5u l=100u b=0
 xrt40 rt39 vss vss rppd w=0.5u l=100u b=0
 
-* timing capacitor, charged with ib/16
-xbc1 b1 ib vdd vdd sg13_hv_pmos w=1u l=10u       ; eight unit in series: ib/16
-xbc2 b2 ib b1 vdd sg13_hv_pmos w=1u l=10u        ; series unit
-xbc3 b3 ib b2 vdd sg13_hv_pmos w=1u l=10u        ; series unit
-xbc4 b4 ib b3 vdd sg13_hv_pmos w=1u l=10u        ; series unit
-xbc5 b5 ib b4 vdd sg13_hv_pmos w=1u l=10u        ; series unit
-xbc6 b6 ib b5 vdd sg13_hv_pmos w=1u l=10u        ; series unit
-xbc7 b7 ib b6 vdd sg13_hv_pmos w=1u l=10u        ; series unit
-xbc8 cb ib b7 vdd sg13_hv_pmos w=1u l=10u        ; series unit
+* timing capacitor
+xbc1 b1 ib vdd vdd sg13_hv_pmos w=1u l=10u       ; eight units in series: ib/16
+xbc2 b2 ib b1 vdd sg13_hv_pmos w=1u l=10u
+xbc3 b3 ib b2 vdd sg13_hv_pmos w=1u l=10u
+xbc4 b4 ib b3 vdd sg13_hv_pmos w=1u l=10u
+xbc5 b5 ib b4 vdd sg13_hv_pmos w=1u l=10u
+xbc6 b6 ib b5 vdd sg13_hv_pmos w=1u l=10u
+xbc7 b7 ib b6 vdd sg13_hv_pmos w=1u l=10u
+xbc8 cb ib b7 vdd sg13_hv_pmos w=1u l=10u
 xbr cb dokb vss vss sg13_hv_nmos w=1u l=0.5u     ; empties cb in ns while dok = 0
 xcb cb vss cap_cmim w=29.4u l=29.4u              ; C_b 1.30 pF
 
-* comparator cb > vt: PMOS pair, inputs down to 0 V
+* blanking comparator, cb against vt
 xbt bs ib vdd vdd sg13_hv_pmos w=1u l=10u        ; tail, ib/2
 xbp1 bd vt bs bs sg13_hv_pmos w=4u l=4u          ; 16 um2: a few mV of offset on 0.44 V
-xbp2 bo cb bs bs sg13_hv_pmos w=4u l=4u          ; 16 um2
-xbn1 bd bd vss vss sg13_hv_nmos w=1u l=4u        ; mirror diode
-xbn2 bo bd vss vss sg13_hv_nmos w=1u l=4u        ; bo high while cb < vt
-xbl bgp ib vdd vdd sg13_hv_pmos w=1u l=10u       ; second stage load, ib/2
+xbp2 bo cb bs bs sg13_hv_pmos w=4u l=4u          ; PMOS pair: inputs down to 0 V
+xbn1 bd bd vss vss sg13_hv_nmos w=1u l=4u
+xbn2 bo bd vss vss sg13_hv_nmos w=1u l=4u
+xbl bgp ib vdd vdd sg13_hv_pmos w=1u l=10u       ; second-stage load, ib/2
 xbg bgp bo vss vss sg13_hv_nmos w=1u l=1u        ; bgp = 1 once cb > vt
-xbo1 bgb bgp vdd vdd sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverter
-xbo2 bgb bgp vss vss sg13_hv_nmos w=0.5u l=0.5u  ; minimum inverter
-xbo3 bgok bgb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; minimum inverter
-xbo4 bgok bgb vss vss sg13_hv_nmos w=0.5u l=0.5u ; minimum inverter
+xbo1 bgb bgp vdd vdd sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverters
+xbo2 bgb bgp vss vss sg13_hv_nmos w=0.5u l=0.5u
+xbo3 bgok bgb vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xbo4 bgok bgb vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* ---- nd = NAND(cok, dok, bgok): 1 while the rail is not good
-xga1 nd cok vdd vdd sg13_hv_pmos w=0.5u l=0.5u   ; minimum device: drives only the 180k filter
-xga2 nd dok vdd vdd sg13_hv_pmos w=0.5u l=0.5u   ; minimum device
-xga5 nd bgok vdd vdd sg13_hv_pmos w=0.5u l=0.5u  ; minimum device
-xga3 nd cok na vss sg13_hv_nmos w=0.5u l=0.5u    ; minimum device (Ron << 180k even stacked)
-xga4 na dok nb vss sg13_hv_nmos w=0.5u l=0.5u    ; minimum device
-xga6 nb bgok vss vss sg13_hv_nmos w=0.5u l=0.5u  ; minimum device
-* ---- deglitch: tau = 180k x 2.0 pF = 0.36 us, crossing at 1/3 or 2/3 of
-* the rail after ~1.1 tau = 0.4 us; a 100 ns pulse moves f by only ~0.8 V.
-xrf1 nd rf1 vss rppd w=0.5u l=173u              ; 90 kOhm (346 sq of 260 Ohm), first half
-xrf2 rf1 f vss rppd w=0.5u l=173u               ; 90 kOhm, second half
+* nd = NAND(cok, dok, bgok)
+xga1 nd cok vdd vdd sg13_hv_pmos w=0.5u l=0.5u   ; minimum: drives only the 180 k filter
+xga2 nd dok vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xga5 nd bgok vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xga3 nd cok na vss sg13_hv_nmos w=0.5u l=0.5u    ; Ron << 180 k even stacked
+xga4 na dok nb vss sg13_hv_nmos w=0.5u l=0.5u
+xga6 nb bgok vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* deglitch, 180 k into 2.0 pF
+* The Schmitt switches about 0.4 us after an edge of nd. A 100 ns pulse moves
+* f by only about 0.8 V.
+xrf1 nd rf1 vss rppd w=0.5u l=173u              ; 90 k: 346 squares of 260 Ohm
+xrf2 rf1 f vss rppd w=0.5u l=173u
 xcf f vss cap_cmim w=36.5u l=36.5u              ; 2.0 pF at 1.5 fF/um2
-* deglitch Schmitt (inverting): gd = 1 (GOOD held) when f is low.
-xs1 s1 f vss vss sg13_hv_nmos w=0.5u l=2u       ; input stack, L 2u: modest crowbar on the RC edge
-xs2 gd f s1 vss sg13_hv_nmos w=0.5u l=2u        ; input stack
-xs3 vdd gd s1 vss sg13_hv_nmos w=0.5u l=1.5u    ; feedback: 2u/1.5u sets VTH+ ~0.63 vdd
-xs4 s4 f vdd vdd sg13_hv_pmos w=0.5u l=2u       ; input stack
-xs5 gd f s4 vdd sg13_hv_pmos w=0.5u l=2u        ; input stack
-xs6 vss gd s4 vdd sg13_hv_pmos w=0.5u l=1.5u    ; feedback: sets VTH- ~0.30 vdd
-* gdn = NOT gd; good = gd, buffered for the divider's switch
-xi1 gdn gd vdd vdd sg13_hv_pmos w=0.5u l=0.5u   ; minimum inverter
-xi2 gdn gd vss vss sg13_hv_nmos w=0.5u l=0.5u   ; minimum inverter
-xi3 good gdn vdd vdd sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverter
-xi4 good gdn vss vss sg13_hv_nmos w=0.5u l=0.5u  ; minimum inverter
-* ---- discharge latch ----------------------------------------------------
+
+* deglitch Schmitt, gd = 1 while f is low
+xs1 s1 f vss vss sg13_hv_nmos w=0.5u l=2u       ; L 2u: modest crowbar on the RC edge
+xs2 gd f s1 vss sg13_hv_nmos w=0.5u l=2u
+xs3 vdd gd s1 vss sg13_hv_nmos w=0.5u l=1.5u    ; 2u/1.5u sets VTH+ ~0.63 vdd
+xs4 s4 f vdd vdd sg13_hv_pmos w=0.5u l=2u
+xs5 gd f s4 vdd sg13_hv_pmos w=0.5u l=2u
+xs6 vss gd s4 vdd sg13_hv_pmos w=0.5u l=1.5u    ; sets VTH- ~0.30 vdd
+
+* buffers, good = gd
+xi1 gdn gd vdd vdd sg13_hv_pmos w=0.5u l=0.5u   ; minimum inverters
+xi2 gdn gd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xi3 good gdn vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xi4 good gdn vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* discharge latch
 * qb = NOR(gdn, q)
-xo1 o1 gdn vdd vdd sg13_hv_pmos w=1u l=0.5u     ; series PMOS pair, 2x width
-xo2 qb q o1 vdd sg13_hv_pmos w=1u l=0.5u        ; series PMOS pair
-xo3 qb gdn vss vss sg13_hv_nmos w=0.5u l=0.5u   ; minimum device
-xo4 qb q vss vss sg13_hv_nmos w=0.5u l=0.5u     ; minimum device
-* q = NOT((x AND gd) OR qb): set (q = 1) whenever gd = 0, whatever x
-xa1 a1 x vdd vdd sg13_hv_pmos w=1u l=0.5u       ; parallel pair in series with xa3, 2x width
-xa2 a1 gd vdd vdd sg13_hv_pmos w=1u l=0.5u      ; parallel pair
-xa3 q qb a1 vdd sg13_hv_pmos w=1u l=0.5u        ; series with the pair
-xa4 q x a2 vss sg13_hv_nmos w=0.5u l=0.5u       ; series pair x.gd (clear)
-xa5 a2 gd vss vss sg13_hv_nmos w=0.5u l=0.5u    ; series pair
+xo1 o1 gdn vdd vdd sg13_hv_pmos w=1u l=0.5u     ; series PMOS pair, twice the width
+xo2 qb q o1 vdd sg13_hv_pmos w=1u l=0.5u
+xo3 qb gdn vss vss sg13_hv_nmos w=0.5u l=0.5u
+xo4 qb q vss vss sg13_hv_nmos w=0.5u l=0.5u
+* q = NOT((x AND gd) OR qb), set whenever gd = 0
+xa1 a1 x vdd vdd sg13_hv_pmos w=1u l=0.5u       ; in series with xa3, twice the width
+xa2 a1 gd vdd vdd sg13_hv_pmos w=1u l=0.5u
+xa3 q qb a1 vdd sg13_hv_pmos w=1u l=0.5u
+xa4 q x a2 vss sg13_hv_nmos w=0.5u l=0.5u       ; clears on x AND gd
+xa5 a2 gd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xa6 q qb vss vss sg13_hv_nmos w=0.5u l=0.5u     ; holds q = 0 through qb
-* ---- low-threshold sense of VCAP: x = 1 when VCAP is near 0 V ------------
-* wide NMOS against ib/20: it gives way only at VCAP ~0.2 V (ff, 125 C),
-* ~0.4 V (tt, 27 C), ~0.55 V (ss, -40 C), in subthreshold (estimated from
-* the device's curves); its leakage at VCAP = 0, 125 C (~0.1 nA) stays well
-* under the pull-up.
-xms x vcap vss vss sg13_hv_nmos w=10u l=1u      ; W/L 10: threshold well into subthreshold
-xmx x ib vdd vdd sg13_hv_pmos w=0.5u l=50u      ; (0.5/50)/(2/10) = 1/20 of ib: ~10 nA, slow x edge
-* ---- bias and charge path ------------------------------------------------
-xd1 ib ib vdd vdd sg13_hv_pmos w=1u l=10u       ; diode, unit 1u/10u: ~0.9 V Vsg at 0.1 uA per unit
-xd2 ib ib vdd vdd sg13_hv_pmos w=1u l=10u       ; diode, second unit (separate instance)
-xmc c1 ib vdd vdd sg13_hv_pmos w=1u l=10u       ; one unit of two: charge current ib/2; L 10u for
-*                                                 output resistance over the VCAP swing
-xsw vcap q c1 vdd sg13_hv_pmos w=1u l=0.5u      ; charge switch, on while q = 0; drop ~0 at 0.1 uA
-xdis vcap q vss vss sg13_hv_nmos w=4u l=0.5u    ; strong discharge: empties 3.5 pF in tens of ns
-xcv vcap vss cap_cmim w=48u l=48u               ; 3.46 pF: 0.1 uA x 72 us / 2.1 V (schmitt VTH+);
-*                                                 bottom plate on vss
+
+* empty-VCAP sense, x = 1 near 0 V
+* The sense gives way at 0.2-0.55 V of VCAP over the corners. Its leakage at
+* VCAP = 0 and 125 C, about 0.1 nA, stays well under the pull-up.
+xms x vcap vss vss sg13_hv_nmos w=10u l=1u      ; W/L 10: deep subthreshold at the threshold
+xmx x ib vdd vdd sg13_hv_pmos w=0.5u l=50u      ; ib/20, about 10 nA: slow x edge
+
+* bias and charge path
+xd1 ib ib vdd vdd sg13_hv_pmos w=1u l=10u       ; 0.9 V Vsg at 0.1 uA a unit
+xd2 ib ib vdd vdd sg13_hv_pmos w=1u l=10u
+xmc c1 ib vdd vdd sg13_hv_pmos w=1u l=10u       ; ib/2; L 10u holds it over the VCAP swing
+xsw vcap q c1 vdd sg13_hv_pmos w=1u l=0.5u      ; charge switch, on while q = 0
+xdis vcap q vss vss sg13_hv_nmos w=4u l=0.5u    ; empties 3.5 pF in tens of ns
+xcv vcap vss cap_cmim w=48u l=48u               ; 3.46 pF: 72 us at 0.1 uA up to VTH+, 2.1 V
 .ends delay

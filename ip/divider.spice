@@ -1,18 +1,10 @@
-* divider: rail divider with a switched hysteresis segment (rppd, sg13_hv).
-* String: vdd - Rtop - tap - Rbot - n1 - Rh - vss, built of matched rppd
-* units (w = 1 um, l = 32.5 um, about 8.5 kOhm each; separate instances so
-* that each carries its own mismatch draw): Rtop = 83 units (706 k),
-* Rbot = 45 units (383 k), Rh = 2.5 units (21 k: two units and a parallel
-* pair of units); 130.5 units, about 1.11 MOhm in all.
-*   k_f = (Rbot + Rh) / Rtotal = 47.5/130.5 = 0.36398 (cok = 1, switch open)
-*   k_r = Rbot / (Rtop + Rbot) = 45/128     = 0.35156 (cok = 0, switch closed)
-*   VREF = 1.040 V (the bandgap's): falling trip 2.857 V, rising trip
-*   2.958 V, 101 mV apart (Rh/Rbot = 5.6%, design review DR-2).
-* Ports: vdd, vss: the rail; tap: VTAP to the comparator's inp;
-*        cok: COK, 1 = rail good (opens the switch).
+* divider: rail divider with a switched hysteresis segment
 .subckt divider vdd vss tap good
-* Rtop: 83 units, vdd to tap (ratio set by unit counts, not by sizes)
-xrt1 vdd t1 vss rppd w=1u l=32.5u b=0   ; unit 8.5 k: 32.5 squares of 260 Ohm
+
+* Rtop, 83 units
+* The string is 130.5 units (Rtop 83, Rbot 45, Rh 2.5). k_f = 47.5/130.5 and
+* k_r = 45/128 put the trips at 2.857 V and 2.958 V for VREF = 1.040 V.
+xrt1 vdd t1 vss rppd w=1u l=32.5u b=0   ; 8.5 k: 32.5 squares of 260 Ohm, separate units for mismatch
 xrt2 t1 t2 vss rppd w=1u l=32.5u b=0
 xrt3 t2 t3 vss rppd w=1u l=32.5u b=0
 xrt4 t3 t4 vss rppd w=1u l=32.5u b=0
@@ -95,7 +87,8 @@ xrt80 t79 t80 vss rppd w=1u l=32.5u b=0
 xrt81 t80 t81 vss rppd w=1u l=32.5u b=0
 xrt82 t81 t82 vss rppd w=1u l=32.5u b=0
 xrt83 t82 tap vss rppd w=1u l=32.5u b=0
-* Rbot: 45 units, tap to n1
+
+* Rbot, 45 units
 xrb1 tap b1 vss rppd w=1u l=32.5u b=0
 xrb2 b1 b2 vss rppd w=1u l=32.5u b=0
 xrb3 b2 b3 vss rppd w=1u l=32.5u b=0
@@ -141,24 +134,21 @@ xrb42 b41 b42 vss rppd w=1u l=32.5u b=0
 xrb43 b42 b43 vss rppd w=1u l=32.5u b=0
 xrb44 b43 b44 vss rppd w=1u l=32.5u b=0
 xrb45 b44 n1 vss rppd w=1u l=32.5u b=0
-* Rh: 2.5 units, n1 to vss (the hysteresis segment, 5.6% of Rbot): two
-* units in series with a parallel pair, all the same unit
+
+* Rh, 2.5 units: two in series and a parallel pair
 xrh1 n1 h1 vss rppd w=1u l=32.5u b=0
 xrh2 h1 h2 vss rppd w=1u l=32.5u b=0
-xrh3 h2 vss vss rppd w=1u l=32.5u b=0   ; half of the parallel pair
-xrh4 h2 vss vss rppd w=1u l=32.5u b=0   ; other half
-* Hysteresis switch across Rh, closed while good = 0 (rising trip).
-* Ron < 2% of Rh (425 Ohm) at ss and 125 C with Vgs at the rising trip
-* (~2.95 V); L = 1 um rather than minimum to keep its off-leakage at 125 C
-* (Vds ~ 70 mV) far under 0.1% of the 2.7 uA string current.
-xmsw n1 goodb vss vss sg13_hv_nmos w=20u l=1u ng=4 ; Ron ~ 0.1-0.3 k at 2.9 V Vgs
-* own inverter of good
+xrh3 h2 vss vss rppd w=1u l=32.5u b=0
+xrh4 h2 vss vss rppd w=1u l=32.5u b=0
+
+* hysteresis switch, closed while good = 0
+* L = 1 um keeps its off-leakage at 125 C far under 0.1% of the 2.7 uA
+* string current.
+xmsw n1 goodb vss vss sg13_hv_nmos w=20u l=1u ng=4 ; Ron 0.1-0.3 k at 2.9 V Vgs, under 2% of Rh
 xmip goodb good vdd vdd sg13_hv_pmos w=1u l=1u    ; drives only the switch gate
-xmin goodb good vss vss sg13_hv_nmos w=1u l=1u    ; drives only the switch gate
-* VTAP filter: Rthev = Rtop || (Rbot + Rh) = 257 k against the comparator's
-* input gate and the string's own distributed capacitance, about 0.8 pF:
-* tau ~0.2 us, no added capacitor. A 0.54 pF cap_cmim here (tau 0.35 us) made
-* VTAP cross VREF too late in a 1 us dip from 3.6 V: COK fell for only 0.47 us
-* at fast_hot, against a 0.32 us deglitch (design notes). Square ripple of
-* 300 mV keeps VTAP >= 107 mV above VREF at its low level whatever the filter.
+xmin goodb good vss vss sg13_hv_nmos w=1u l=1u
+
+* No capacitor is placed on VTAP. The comparator's gate and the string give
+* tau of about 0.2 us already, and a 0.54 pF cap_cmim here let a 1 us dip from
+* 3.6 V pass unseen at fast_hot.
 .ends divider

@@ -102,8 +102,11 @@ xq2_31 e b r0 vss npn13G2 Nx=1 selft=0
 xq2_32 e b r0 vss npn13G2 Nx=1 selft=0
 
 * cascode, gate one Vgs above Q2's base
+* Q2's Vce stays at 0.38-0.66 V on the corners' rails, under BVCEO (about
+* 1.5 V). While DOK = 0, c is low and Q2 saturates; it leaves saturation
+* just before DOK rises.
 xmnd g g b vss sg13_hv_nmos w=1u l=2u            ; W/L a quarter of MNC at I1/4, so Vcb ~ 0
-xmnc c g e vss sg13_hv_nmos w=4u l=2u            ; Q2's Vce 0.37-0.68 V at 3.6 V, BVCEO about 1.5 V
+xmnc c g e vss sg13_hv_nmos w=4u l=2u            ; same density as MND
 
 * emitter resistor R_e, 14 units and R_x
 xre1 r0 re1 vss rppd w=0.5u l=46.25u b=0        ; 92.5 squares, 24 k

@@ -1,0 +1,300 @@
+Design review
+=============
+
+Estrix was reviewed three times: the architecture plan before any circuit
+existed (DR-1 to DR-9), the plan again for two cases worked through in
+simulation (cases 1 and 2), and the first circuit with the plan's second
+revision (R-1 to R-10, RV-1). The table below holds every fault that these
+reviews showed, with its fix and the bench or run that covers it.
+
+A fault is *serious* when the part fails a requirement in use or a bench
+hides such a failure, *moderate* when a margin, a budget or a check is weaker
+than it should be, and *minor* when only the documents or the tooling are
+wrong. A fault is *shown* when a bench or row shows it handled at the corners
+named, *fixed* when the change is made and its figure is still to be
+recorded, *pending* when it stands in signoff/pending, and *in progress* while
+the fix is being made.
+
+Every figure is from the schematic in ngspice. Those of DR-1 to DR-9 and of
+the two cases come from the CI run recorded in runs/signoff-table.md and from
+the named block benches at the three corners, all on the first circuit, before
+the blanking of R-1. Figures of the detector (DR-4, R-4) and of the delay
+block (DR-7, case 1, R-1) come from the uvdet and delay benches on the present
+circuit, one run of ``signoff sim signoff/estrix.toml uvdet`` and of
+``signoff sim signoff/estrix.toml delay`` at each of typical, slow_cold and
+fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - State
+   * - DR-1
+     - A hysteresis switch tied to COK shorts Rh while the rail is good. On a
+       slow fall at typical the falling trip moves up by about 2% and depends
+       on Ron, and COK chatters inside the band (hysteresis about -59 mV).
+     - serious
+     - The divider drives the switch through its own inverter, so it is
+       closed only while its input is 0. That input is now the deglitched
+       GOOD (R-1).
+     - trip bench, row hysteresis: 101-105 mV with one COK edge each way at
+       every corner and temperature
+     - shown
+   * - DR-2
+     - Rh/Rbot = 3.5% gives about 59 mV of hysteresis, and 49-54 mV with the
+       1.5-3 kOhm Ron of the switch at ss, under the 50 mV floor.
+     - serious
+     - Rh/Rbot = 2.5/45 units (5.6%) for VREF = 1.040 V, switch 20u/1u.
+     - row switch_ron (divider bench): Ron 0.58-1.16% of Rh; row hysteresis:
+       101-105 mV
+     - shown
+   * - DR-3
+     - On the 10 us ramp at slow_cold RESET_N follows the pull-up to about
+       0.4 V before the output NMOS turns on, and stands at 0.45-0.5 V when
+       the rail passes 1.2 V.
+     - serious
+     - A 4u/0.5u output NMOS that sinks 46 uA at Vgs 1.0 V, Vds 0.3 V, ss,
+       -40 C. Its gate is held at the rail by a 216 fF cap_cmim and two PMOS.
+     - outdrv bench: i_sink_ua, rst_at_1v2 0.014 V at slow_cold; row
+       reset_hold: at most 0.019 V at every corner
+     - shown
+   * - DR-4
+     - A margin of one more junction puts V_det at 2.9-3.1 V at ss, -40 C, so
+       DOK falls before COK and sets an untrimmed trip with no hysteresis.
+     - serious
+     - uvdet replicates Vbe + Vsg with a PTAT resistive margin, flattened by a
+       partial junction across R_m, and gives DOK hysteresis and a deglitch.
+     - rows detector_threshold and detector_threshold_cold: V_det
+       2.431-2.565 V, 2.506 V at slow_cold (uvdet bench); rows
+       bandgap_valid_rail and bandgap_valid_rail_cold: V_bg_valid
+       1.38-1.54 V
+     - shown at the three corners; the crossings are not run (pending:
+       crossings)
+   * - DR-5
+     - With the bias referred to VREG, the comparator's common source (about
+       2.07 V at ss, -40 C) sits above VREG - 0.2 V, and a VCAP charged from
+       VREG stops under the Schmitt's threshold, so release is late or never
+       comes.
+     - serious
+     - bias hands out NMOS sinks, comp and delay mirror them up on vdd, and
+       VCAP charges from vdd.
+     - comp bench: tail 450 mV in saturation at a 2.6 V rail, ss, -40 C; row
+       release_delay: 42-120 us at every corner
+     - shown; the comp bench must be rerun, because its input ramp (1.15 to
+       1.19 V) no longer crosses the 1.040 V reference
+   * - DR-6
+     - Every npn13G2 instance has 10% sigma of Is. A 1:8 core of nine
+       instances gives sigma(VREF) of about 2.3% and a trip sigma near 65 mV.
+     - serious
+     - Banks of 32 x Nx=1 and 48 x Nx=10 separate instances (density ratio
+       60, gain about 4.1) and 400 um2 input devices.
+     - ``make mismatch-bandgap`` (runs/mismatch-bandgap.log): sigma(VREF)
+       0.40%; row trip_fall_mismatch: 2.844-2.883 V over 30 samples at
+       typical
+     - shown at typical; the corners under case 2
+   * - DR-7
+     - 1 MHz ripple with 10 ns edges puts glitches of tens of ns on GOOD.
+       Each lets the strong discharge take 0.1-0.3 V from VCAP, and a false
+       reset follows after 10-20 periods.
+     - serious
+     - GOOD is deglitched (0.32-0.49 us) ahead of a latched discharge, DOK is
+       deglitched in uvdet, and VTAP stays at least 107 mV above VREF at the
+       ripple's low level.
+     - row no_false_reset: lowest RESET_N at least 3.17 V at 100 kHz and
+       1 MHz, -40, 27 and 125 C, every corner; delay bench: glitch_ok = 1,
+       vcap_drop_mv at most 0.003 mV after 50 pulses
+     - shown
+   * - DR-8
+     - At the lowest trip the final overdrive at VTAP is only about 70 mV,
+       and a 0.6 us VTAP filter adds 0.44 us before the crossing, which spends
+       4.4 us of the 5 us.
+     - moderate
+     - VTAP filter of about 0.2 us with no added capacitor, comparator
+       decision about 0.7 us, deglitch about 0.4 us.
+     - row assert_time: 1.69-1.91 us; step bench: from_cross_us
+     - shown
+   * - DR-9
+     - A trip read where COK falls would hide a DOK that falls first and sets
+       the real trip.
+     - serious
+     - fall_v is read where RESET_N asserts, and the rail at COK's edge and at
+       any DOK edge is printed beside it.
+     - trip bench: v_cok_fall, and dok_fell = 0 at every corner and
+       temperature
+     - shown
+   * - Case 1
+     - Second review: a dip just long enough to pass the deglitch leaves VCAP
+       near the Schmitt's lower threshold, so the release after it is only
+       the recharge across the hysteresis (40 us against 67 us).
+     - serious
+     - The discharge latches on GOOD = 0 and lets go only once VCAP is near
+       0 V.
+     - row release_after_dip (dip bench): 46.9-106.6 us; delay bench:
+       release_after_dip_us 58-106 us
+     - shown
+   * - Case 2
+     - Second review: ±2% at the corners plus a 3-sigma mismatch of ±2% can
+       exceed ±3% at fast_hot while both rows pass.
+     - serious
+     - Corner error and mismatch are budgeted at ±1.5% each, with npn banks
+       that use area and current ratios together (gain about 4.1).
+     - row trip_fall_mismatch_corners, 30 samples at slow_cold and at
+       fast_hot: 55 samples in 2.827-2.890 V, 5 runs stopped by ngspice
+       (R-3)
+     - fixed; the row is pending
+   * - R-1
+     - Reset released below the rising trip. A rail ramped from 0 to 2.90 V
+       in 1, 10 or 30 us and then held was released 40-135 us later at all
+       three corners. COK rose while VREF was still starting and opened the
+       hysteresis switch, so the divider took the falling-trip ratio, and
+       once VREF settled VTAP at 2.90 V stood above it.
+     - serious
+     - GOOD = COK and DOK and bgok, a blanking signal that rises T_b after
+       DOK and falls with the raw DOK. T_b is 37.7, 45.2 and 54.3 us at
+       fast_hot, typical and slow_cold (delay bench, blank_us), longer than
+       VREF takes to settle within 0.3%.
+       The hysteresis switch follows the deglitched GOOD.
+     - between bench, row held_between_trips (ramps of 1, 10 and 30 us to
+       2.90 and 2.93 V held 300 us, at most 0.3 V); ripup bench, rows
+       release_under_ripple and no_reset_after_ripple_release (300 mVpp
+       100 kHz ripple from power-up on 3.135 and 3.3 V means); sag bench,
+       rows release_after_sag and no_reset_after_sag_release (sag from 3.3
+       to 2.92 V during the delay). runs/between-first-circuit.log records
+       the first circuit releasing at 2.90 V at every corner.
+     - fixed, shown at the three corners
+   * - R-2
+     - The ramp bench measured the hold and the release from COK. On the
+       10 us ramp COK last rose at a 2.55 V rail, so hold_max_v never looked
+       at 2.55-2.96 V, and ``rise=last`` could hide a second release.
+     - serious
+     - The bench computes the rising trip in the same run (settled VREF times
+       vdd over VTAP), measures the hold up to and the release from the
+       rail's crossing of it, takes the first release and fails the run on a
+       second.
+     - ramp bench, rows reset_hold and release_delay
+     - fixed
+   * - R-3
+     - Runs stop with "timestep too small": 5 of the 60 runs of
+       trip_fall_mismatch_corners and a 100 ms ramp at slow_cold, each at an
+       edge of the comparator or the Schmitt trigger.
+     - serious
+     - A finer maximum step around the switching edges only.
+     - row trip_fall_mismatch_corners
+     - in progress
+   * - R-4
+     - uvdet's Q2 was not held near Vcb = 0. At ff, 125 C it sat at Vcb
+       -0.32 V and Vce 35 mV on a 2.0 V rail, saturated.
+     - moderate
+     - The cascode is biased from a diode-connected NMOS in Q1's branch, so
+       Q2's collector follows its base where DOK switches (it sat at Vcb
+       +0.21 V there at fast_hot before). A partial junction
+       across R_m makes V_det flatter. Below the threshold, while DOK = 0,
+       the comparison node is pulled low and Q2 still saturates: Vcb
+       -0.32 V and Vce 35 mV at a 2.0 V rail at fast_hot, as in the failing
+       case. DOK stays 0 there.
+     - uvdet bench, rows detector_q2_vcb (±0.1 V): -3.6 to -1.6 mV where DOK
+       rises; detector_q2_vce (at most 1.5 V, BVCEO): 0.38-0.66 V at the
+       corner's rail; detector_threshold_cold (2.40-2.60 V): 2.506 V at
+       slow_cold
+     - fixed and shown where DOK switches; open below the threshold
+   * - R-5
+     - The core loop's DC margin (t_dc_db, 52-56 dB) was printed and not
+       judged.
+     - moderate
+     - A row core_loop_dc_margin (at least 20 dB) and a closed-loop step
+       response.
+     - stab_core bench
+     - in progress
+   * - R-6
+     - benches/events.py accepted a truncated table. It checked neither the
+       end time nor that every expected event was present.
+     - moderate
+     - Both checks, with a unit test on a truncated table.
+     - tests/test_events.py
+     - in progress
+   * - R-7
+     - Stale comments: VREF given as about 1.17 V in ip/estrix.spice (it is
+       1.040 V), uvdet's collector range and BVCEO, and bgamp's loop figures.
+     - minor
+     - Corrected.
+     - reading of the netlists
+     - fixed for estrix and uvdet; bgamp in progress
+   * - R-8
+     - ``make cycle`` rewrote the committed plot doc/plots/cycle.png.
+     - minor
+     - Output under build/, and a separate target for the committed plot.
+     - Makefile
+     - in progress
+   * - R-9
+     - On recovery from a deep brown-out (1.5 V back to 3.3 V) VREF
+       overshoots by up to 27% (fast_hot) for about 25 us and COK falls
+       again for about 10 us. Reset stays asserted.
+     - moderate
+     - Cause being found. The start-up kick is the first suspect.
+     - none yet
+     - in progress
+   * - R-10
+     - The release delay shrinks with the rail. On a 100 ms ramp the release
+       comes at 2.94-2.97 V, after 37.7 us at fast_hot, against the 30 us
+       floor.
+     - moderate
+     - Being worked on.
+     - the ramp-rate sweep (runs/) and the crossing fast and hot at low
+       supply
+     - in progress
+   * - RV-1
+     - Driving the hysteresis switch from the released state instead of
+       GOOD. The rising trip would then govern the whole delay, and a part
+       powered up on a 3.135 V rail that already carries the 300 mV ripple
+       would never release.
+     - serious
+     - None. The switch stays on the deglitched GOOD (R-1).
+     - ripup bench, row release_under_ripple
+     - rejected, no change
+
+Second review of the plan
+-------------------------
+
+Two cases were found by reading the plan and the specification, and each was
+simulated with the shortest run that shows it.
+
+**Case 1, a short dip only partly empties VCAP.** With a discharge that stops
+as soon as the deglitched GOOD returns, a dip just long enough to pass the
+deglitch leaves VCAP near the Schmitt's lower threshold. The release after it
+then takes only the time to recharge across the hysteresis. A behavioural
+stand-in of that plan, run through the dip bench while the benches were
+written, gave 40 us against 67 us for a full delay. The delay block now
+latches the discharge on any GOOD = 0 that passes the deglitch and clears the
+latch only once a low-threshold sense sees VCAP near 0 V, so every release
+after an assertion takes the full delay. The dip bench (dips of 0.4 to 3 us to
+2.6 V) and the row release_after_dip show it at every corner, and the delay
+bench prints release_after_dip_us.
+
+**Case 2, corner error and mismatch budgeted apart.** A ±2% error at the
+corners plus a 3-sigma mismatch of ±2% can exceed ±3% at the hot, fast corner
+while both rows pass. The budget is now ±1.5% each. The bandgap's dVbe comes
+from area and current ratios together (60:1, gain R2/R1·I3/I2 ≈ 4.1 instead
+of ≈ 10), with banks of 32 and 48 separate instances, for σ(VREF) ≤ 0.5%. The
+row trip_fall_mismatch_corners checks it with 30 fixed-seed samples at
+slow_cold and at fast_hot, beside the locked rows.
+
+Review of the first circuit
+---------------------------
+
+R-1 is the one fault that changed the architecture. On a fast ramp COK rises
+while VREF is still well under its final value, and in the first circuit that
+edge alone moved the divider to its falling-trip ratio. A rail that stopped
+between the trips was then released once VREF settled. We now keep GOOD at 0
+until T_b after DOK, by which time VREF is within 0.3% at every corner, and
+the switch follows the deglitched GOOD. The comparator's decision is
+therefore only trusted once the reference is.
+
+RV-1 records the obvious alternative, a switch driven from the released
+state. It would hold the rising-trip ratio through the whole delay, and each
+low half of a 300 mV ripple on a 3.135 V rail would then restart the delay,
+so the part would stay in reset for as long as the ripple lasted.

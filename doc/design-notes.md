@@ -103,7 +103,7 @@ names the bench it came from. The newest entries are at the end of each part.
 - **uvdet V_det rose 1.8 mV/K.** Cause: the replica PMOS in strong
   inversion. Fix: W/L = 10, weak inversion; 1.6 mV/K remains: V_det 2.30-
   2.66 V over process and -40..125 C, under the architecture's 2.40 V at ss,
-  -40 C by 5 mV (static sweep). Open.
+  -40 C by 5 mV (static sweep). Closed by the partial junction below.
 - **uvdet transient runs took 6-9 min**: about 300 rppd units of 19 kOhm.
   Fix: R_m from 47 units seven times longer.
 - **ngspice "timestep too small" in an uvdet npn**: self-heating node at
@@ -116,6 +116,29 @@ names the bench it came from. The newest entries are at the end of each part.
 - **uvdet bench read V_det ~100 mV high at 6.6 mV/us**: nA-level currents at
   the comparison node. Fix: a 0.5 mV/us ramp through 2.2-2.8 V and the
   hysteresis switch driven ahead of the deglitch, so the comparison snaps.
+- **uvdet's Q2 not held near Vcb = 0.** With the cascode's gate on a fixed
+  tap of R_m, Q2 sat at Vcb +0.21 V where DOK rose and reached Vce 0.96 V at
+  the rail, and it saturated (Vcb -0.31 V, Vce 39 mV) at a 2.0 V rail (uvdet
+  bench at fast_hot, earlier netlist). Cause: the tap sets the collector by
+  the margin's drop, not by Q2's base. Fix: the gate comes from a
+  diode-connected NMOS in Q1's branch at a quarter of the cascode's width and
+  current, so Q2's collector follows its base. Vcb is now -3.6 to -1.6 mV
+  where DOK rises and Vce 0.38-0.66 V at the corner's rail (uvdet bench,
+  three corners). Below the threshold, while DOK = 0, the comparison node is
+  pulled low and Q2 still saturates (Vcb -0.32 V, Vce 35 mV at a 2.0 V rail
+  at fast_hot). DOK stays 0 there. Open.
+- **V_det 2.395 V at ff, -40 C.** Cause: a purely PTAT margin across R_m.
+  Fix: an NMOS partial junction across the bottom 20 units of R_m, which
+  conducts only when hot and stops the margin's rise, and a retune. V_det is
+  2.431 V at fast_hot, 2.506 V at slow_cold and 2.565 V at typical (uvdet
+  bench).
+- **DOK rose on a 22 mV/us ramp** once the cascode's bias diode took I1/16.
+  Most likely cause: its gate node charged too slowly to keep the cascode on,
+  so Q2 could not sink while MP2 lifted the comparison node. Fix: I1/4
+  (MP3 6u/2.4u).
+- **The uvdet bench took 9 minutes a run.** Cause: its ripple source repeated
+  for the whole run (r= on the PWL). Fix: a pulse source with a count of 20
+  periods; about 6-9 s a run now.
 
 ## Delay, Schmitt trigger and output driver
 
@@ -132,6 +155,16 @@ names the bench it came from. The newest entries are at the end of each part.
   the output-driver bench was missing. Fix: `i(vo03)` added to `.save`.
 - **`let a = (x < ...) & (y < ...)` in .control** left the flag undefined
   (`<` is read as a redirection). Fix: nested `if` blocks, or `lt`.
+- **Blanking timer, first cut: T_b 18 us at ff, 125 C against 52 us at ss,
+  -40 C**, and at fast_hot the part released on a rail held at 2.93 V. The
+  first cut charged a capacitor with a PTAT current and compared it with an
+  inverter's threshold. Cause: the PTAT current and the inverter's threshold
+  both shorten T_b at the fast, hot corner and lengthen it at the slow, cold
+  one. Fix: cb is charged with ib/16 through eight series PMOS units and
+  compared by a PMOS-pair comparator with vt = ib x R_t (R_t 2.08 MOhm of
+  rppd, C_b 1.30 pF of cap_cmim). T_b = 16 R_t C_b then depends on a
+  resistance and a capacitance only: 37.7, 45.2 and 54.3 us at fast_hot,
+  typical and slow_cold (delay bench, blank_us).
 
 ## Whole circuit and benches
 
