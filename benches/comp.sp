@@ -9,8 +9,8 @@ rref refs inn 10k
 iib ib 0 0.5u                                 ; bench sink standing for the bandgap's NMOS
 
 * inp: 0.1 mV/us up and down, then 50 mV/us steps
-vin ins 0 pwl(0 1.15 20u 1.15 420u 1.19 440u 1.19 840u 1.15 860u 1.12 880u 1.12
-+ 882u 1.22 920u 1.22 922u 1.12 960u 1.12)
+vin ins 0 pwl(0 1.02 20u 1.02 420u 1.06 440u 1.06 840u 1.02 860u 0.99 880u 0.99
++ 882u 1.09 920u 1.09 922u 0.99 960u 0.99)
 rin ins inp 10k
 xdut vddc 0 inp inn ib out comp
 

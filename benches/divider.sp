@@ -40,7 +40,7 @@ let rh = vno/(io - iswo)
 let ron = vnc/iswc
 let ronpct = 100*ron/rh
 let leakpct = 100*abs(iswo)/io
-let hyst = 1170/kr - 1170/kf
+let hyst = 1040/kr - 1040/kf
 let idiv = io*1e6
 let vtf = 1.040/kf
 let vtr = 1.040/kr

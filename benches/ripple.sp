@@ -24,7 +24,12 @@ cl rst 0 20p
 * parameter probes: the control block reads the times from these nodes
 vp_tr0 p_tr0 0 {tr0}
 vp_tend p_tend 0 {tend}
-.tran 5n {tend} 0 50n
+* Every 10 ns edge kicks the circuit's small capacitors, and chgtol 1e-16 then
+* takes about 150 steps a period; the usual 1e-14 halves that and moves
+* RESET_N by under 1 mV at 1 MHz
+.option chgtol=1e-14
+.save v(rst) v(xdut.vcap) v(p_tr0) v(p_tend)
+.tran 5n {tend} 0 0.25u
 
 .control
 run

@@ -1,10 +1,4 @@
 Estrix trip bench: falling trip and hysteresis on a slow rail sweep
-* The rail rises to {vdd} in 20 us and is held until RESET_N is released,
-* drops at 5 V/ms to 2.96 V, just above the trip window, and then sweeps at
-* 0.2 V/ms. The sweep turns round 100 us after RESET_N asserts and climbs at
-* the same rate until COK rises again, so each run spends its time near its
-* own trips. fall_v is the rail where RESET_N asserts, rise_v the rail where
-* COK rises, hyst_mv their difference.
 .include ip/bandgap.spice
 .include ip/estrix.spice
 
@@ -12,7 +6,9 @@ Estrix trip bench: falling trip and hysteresis on a slow rail sweep
 .param rate = 200
 .param tsw = {350u + (vdd - vtop)/5000}
 
-* rail: ramp, hold, fast drop, then the turning sweep
+* rail: up in 20 us, held until released, down at 5 V/ms to just above the
+* trip window, then swept at 0.2 V/ms; the sweep turns 100 us after RESET_N
+* asserts, so a run spends its time near its own trips
 vsup vsrc vmid pwl(0 0 20u {vdd} 350u {vdd} {tsw} {vtop})
 bsweep vmid 0 v = v(sweep)
 rsrc vsrc vdd 1
@@ -36,18 +32,24 @@ bdone_i 0 done i = 1n*1e5*u(v(turn) - 1.5)*0.5*(1 + tanh((v(xdut.cok) - 1.4)/0.0
 * comparator of the circuit is deciding, so that those edges are taken in
 * steps of a fraction of a microsecond; a 1 us step across them stops
 * ngspice. Windows: the main comparator within 3 mV of VREF or its second
-* stage between the rails, the blanking comparator within 15 mV, the
-* Schmitt's stage between the rails, and the first 40 us. A 1 us lag keeps
-* the window from switching within one Newton solve.
-.param fpace = 100k
-bwin_i 0 win i = 1f*(min(1, near(v(xdut.vtap) - v(xdut.vref), 3m) + mid(v(xdut.xcmp.y)) + near(v(xdut.xdly.cb) - v(xdut.xdly.vt), 15m) + mid(v(xdut.xsch.y)) + 0.5*(1 + tanh((40u - time)/1u))) - v(win))/1u
+* stage between the rails, the blanking comparator within 15 mV, VCAP at
+* 0.55-0.72 of the rail (the Schmitt's upper threshold), and the first 40 us.
+* A 1 us lag keeps the window from switching within one Newton solve.
+.param fpace = 250k
+bwin_i 0 win i = 1f*(min(1, near(v(xdut.vtap) - v(xdut.vref), 3m) + mid(v(xdut.xcmp.y)) + near(v(xdut.xdly.cb) - v(xdut.xdly.vt), 15m) + band(v(xdut.vcap)/v(vdd), 0.55, 0.72) + 0.5*(1 + tanh((40u - time)/1u))) - v(win))/1u
 cwin win 0 1f
 bpace pace 0 v = v(win)*sin(2*pi*fpace*time)
 cpace pace 0 1p
 .func near(d, w) = 0.5*(1 - tanh((abs(d) - w)/(w/4)))
+.func band(x, lo, hi) = 0.25*(1 + tanh((x - lo)/0.005))*(1 + tanh((hi - x)/0.005))
 .func mid(y) = 0.25*(1 + tanh((y - 0.05)/5m))*(1 + tanh((v(vdd) - 0.05 - y)/5m))
 
 vp_tsw p_tsw 0 {tsw}
+
+* 1 fF from every node to ground, less than any drawn node carries: without
+* it a few runs in a hundred stop at a comparator's decision even when paced
+.option cshunt=1e-15
+.save v(vdd) v(rst) v(xdut.cok) v(xdut.dok) v(turn) v(done) v(p_tsw)
 .tran 0.5u 3.5m 0 1u
 
 .control

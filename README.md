@@ -19,12 +19,14 @@ pre-regulator fed from the rail, with its own start-up; every MOS is sg13_hv.
        │  bgstart: kicks preg and core while VREF is low; bias: NMOS  ││
        │  sinks ib_comp ≈ 0.54 uA, ib_dly ≈ 0.21 uA (PTAT)            ││
        ├─ divider (130.5 rppd units) ── VTAP ─► comp(+)   comp(−) ◄──┘│
-       │     └ own inverter of COK shorts Rh (5.6% of Rbot) while COK=0│
+       │     └ own inverter of GOOD shorts Rh (5.6% of Rbot) while    │
+       │       GOOD = 0, so the rising trip holds until GOOD          │
        │                                  comp ── COK (1 = rail good)  │
        ├─ uvdet (npn + PMOS replica, PTAT margin, deglitched) ── DOK    │
-       │  delay: GOOD = COK·DOK, deglitched 0.4 us; GOOD = 0 latches   │
-       │   the discharge of VCAP (3.46 pF) until VCAP is near 0 V;     │
-       │   GOOD = 1 charges it with ib_dly/2                           │
+       │  delay: blanking BGOK rises T_b = 37-54 us after DOK, falls   │
+       │   with DOK; GOOD = COK·DOK·BGOK, deglitched 0.3-0.5 us;       │
+       │   GOOD = 0 latches the discharge of VCAP (3.46 pF) until VCAP │
+       │   is near 0 V; GOOD = 1 charges it with ib_dly/2              │
        │  schmitt (VCAP) ── REL ── outdrv: NMOS 4u/0.5u, gate held at  │
        │   the rail unless REL = 1 and DOK = 1 ───────────── RESET_N ─┘ 20 pF
  VSS ──┴──────────────────────────────────────────────────────────────

@@ -168,20 +168,23 @@ names the bench it came from. The newest entries are at the end of each part.
 
 ## Whole circuit and benches
 
-- **ngspice stops with "timestep too small" in the core's first npn**
-  (xq1_00, one of 32 in parallel) in a few runs in a hundred, during the
-  core's start-up or at COK's edges, at any corner. Each failing run fails
-  the same way every time (fixed seeds), and any change of options mends it
-  and breaks others: tried abstol 1e-13/1e-14 with vntol, gmin 1e-11 and
-  1e-15, maxord 2, reltol 5e-4 and 1e-5, trtol 1 and 20, itl4 100, trap
-  integration, rshunt alone. With `method=gear reltol=1e-4 rshunt=1e12
-  chgtol=1e-16` (1 TOhm to ground at each node is 3 pA at the rail, under
-  every bias current here) every run of every row passes but 5 of the 60 of
-  the project's mismatch row at slow_cold and fast_hot; trap gave 9 of 60,
-  abstol 1e-14 with itl4 100 gave 17 of 99 trip runs. Suspected, not shown:
-  the kit's VBIC card has AJE < 0 (no smoothing of the depletion charge at
-  FC*PE = 0.74 V), near where the banks' Vbe sits when cold. Open: the
-  row stands in signoff/pending.
+- **ngspice stopped with "timestep too small" in the core's first npn**
+  (xq1_00, one of 32 in parallel) in a few runs in a hundred, at any
+  corner. Each failing run fails the same way every time (fixed seeds), and
+  any change of options mends it and breaks others: abstol, vntol, gmin,
+  maxord, reltol, trtol, itl4, trap integration and rshunt were tried. On the
+  trip bench every stop sits at a slow comparator decision, never in the
+  core: at slow_cold, -40 C the main comparator's second stage had just left
+  its rail (VTAP 0.6 mV under VREF), and at typical the blanking comparator's
+  input was 3 mV from its threshold. The npn named is only the last device
+  whose convergence test failed. A 0.1 us maximum step mends them but costs
+  7 times a run (180 s instead of 25 s); reltol 1e-3 mends them but lets VREF
+  settle only to 1 mV. Fix, in the trip bench: the sweep turns round 100 us
+  after RESET_N asserts, which halves the simulated span; a pacer (a sine
+  across 1 pF, off the circuit) holds the step near 0.1 us only while a
+  comparator is deciding; and 1 fF from every node to ground (cshunt). The
+  pacer alone left 8 of 99 runs stopped (tried at 100 kHz and 250 kHz), the
+  capacitance alone 1 of the 8, both together none of them.
 - **The ripple deck started the rail at -0.15 V** (the square's first level
   before the ripple began), and the operating point needed the transient
   fallback. Fix: a step of +0.15 V and a 0/-0.3 V square, both zero before
