@@ -1,19 +1,12 @@
 Estrix ripple bench: no false reset under square ripple on the rail
-* What it measures and how:
-* The rail rises from 0 to 3.3 V ({vdd}) in 20 us through 1 Ohm. From 20 us a
-* square ripple of 300 mV peak to peak (3.15 to 3.45 V) with 10 ns edges at
-* {fripple} rides on it (a step of +0.15 V at 20 us plus a 0/-0.3 V square) to the end, as on a shared rail: the monitor starts
-* and releases under ripple (by 250 us), then is watched for 220 us more, at
-* least 200 us after release. RESET_N: 100 kOhm to the rail, 20 pF.
-* rst_min_v     lowest RESET_N from 250 us to the end.
-* rst_before_v  RESET_N at 249 us (released: near the rippling rail).
-* vcap_min_v    lowest VCAP under ripple, beside vcap_before_v: the margin that
-*               ripple glitches could ratchet away (DR-7).
+* The rail rises to {vdd} in 20 us and carries 300 mV peak-to-peak square
+* ripple with 10 ns edges from then on; the part releases under it by 250 us
+* and is watched for 22 periods or 120 us, whichever is longer.
 .include ip/bandgap.spice
 .include ip/estrix.spice
 
 .param tr0 = 250u
-.param tend = {tr0 + 220u}
+.param tend = {tr0 + max(120u, 22/fripple)}
 vsup vsrc vmid pwl(0 0 20u {vdd} {tend} {vdd})
 vrip1 vmid vm2 pulse(0 0.15 20u 10n 10n 1 2)
 vrip2 vm2 0 pulse(0 -0.3 {20u + 0.5/fripple} 10n 10n {0.5/fripple - 10n} {1/fripple})

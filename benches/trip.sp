@@ -3,11 +3,11 @@ Estrix trip bench: falling trip and hysteresis on a slow rail sweep
 .include ip/estrix.spice
 
 .param vtop = 2.96
-.param rate = 200
+.param rate = 500
 .param tsw = {350u + (vdd - vtop)/5000}
 
 * rail: up in 20 us, held until released, down at 5 V/ms to just above the
-* trip window, then swept at 0.2 V/ms; the sweep turns 100 us after RESET_N
+* trip window, then swept at 0.5 V/ms; the sweep turns 40 us after RESET_N
 * asserts, so a run spends its time near its own trips
 vsup vsrc vmid pwl(0 0 20u {vdd} 350u {vdd} {tsw} {vtop})
 bsweep vmid 0 v = v(sweep)
@@ -20,9 +20,9 @@ cl rst 0 20p
 csweep sweep 0 1n
 bsweep_i 0 sweep i = 1n*rate*tanh(20*(v(turn) - 1))*u(time - tsw)
 
-* turn-round timer: 1 V per 100 us of asserted RESET_N in the sweep
+* turn-round timer: 1 V per 40 us of asserted RESET_N in the sweep
 cturn turn 0 1n
-bturn_i 0 turn i = 1n*1e4*0.5*(1 + tanh((0.3 - v(rst))/0.02))*u(time - tsw)
+bturn_i 0 turn i = 1n*2.5e4*0.5*(1 + tanh((0.3 - v(rst))/0.02))*u(time - tsw)
 
 * end of run: 10 us after COK is high again past the turn
 cdone done 0 1n

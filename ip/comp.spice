@@ -23,6 +23,7 @@ xmn2 x  d1 vss vss sg13_hv_nmos w=2u l=6u
 * second stage
 xmn3a y x vss vss sg13_hv_nmos w=2u l=6u        ; two units at the density of xmn2: no systematic offset
 xmn3b y x vss vss sg13_hv_nmos w=2u l=6u
+xcy y vss cap_cmim w=3u l=3u                    ; 13.5 fF: y slews 70 V/us; as a stiff node it stopped ngspice
 
 * swing clamp on x
 * Two NMOS diodes hold x under about 1.3 V, so a falling decision starts near

@@ -72,6 +72,7 @@ xbn1 bd bd vss vss sg13_hv_nmos w=1u l=4u
 xbn2 bo bd vss vss sg13_hv_nmos w=1u l=4u
 xbl bgp ib vdd vdd sg13_hv_pmos w=1u l=10u       ; second-stage load, ib/2
 xbg bgp bo vss vss sg13_hv_nmos w=1u l=1u        ; bgp = 1 once cb > vt
+xcbp bgp vss cap_cmim w=4u l=4u                  ; 24 fF: a 1 us edge, not a stiff node
 xbo1 bgb bgp vdd vdd sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverters
 xbo2 bgb bgp vss vss sg13_hv_nmos w=0.5u l=0.5u
 xbo3 bgok bgb vdd vdd sg13_hv_pmos w=0.5u l=0.5u

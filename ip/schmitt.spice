@@ -12,6 +12,7 @@ xp2 y in sp vdd sg13_hv_pmos w=0.5u l=8u
 xfp vss y sp vdd sg13_hv_pmos w=0.5u l=6u     ; against xp1: VTH- ~0.31 vdd
 
 * output inverter
+xcy y vss cap_cmim w=3u l=3u                  ; 13.5 fF: the flip is integrated, not jumped
 xop out y vdd vdd sg13_hv_pmos w=0.5u l=0.5u  ; minimum: drives two small gates
 xon out y vss vss sg13_hv_nmos w=0.5u l=0.5u
 .ends schmitt

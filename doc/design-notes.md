@@ -184,7 +184,11 @@ names the bench it came from. The newest entries are at the end of each part.
   across 1 pF, off the circuit) holds the step near 0.1 us only while a
   comparator is deciding; and 1 fF from every node to ground (cshunt). The
   pacer alone left 8 of 99 runs stopped (tried at 100 kHz and 250 kHz), the
-  capacitance alone 1 of the 8, both together none of them.
+  capacitance alone 1 of the 8, both together none of them. The sweep runs
+  at 0.5 V/ms rather than 0.2 V/ms to shorten the paced decisions; at
+  typical it reads the falling trip 1.9 mV lower and the hysteresis 3.2 mV
+  wider than 0.2 V/ms does, as RESET_N asserts about 2 us after the rail
+  crosses the trip (trip bench, typical, 27 C, both rates).
 - **The ripple deck started the rail at -0.15 V** (the square's first level
   before the ripple began), and the operating point needed the transient
   fallback. Fix: a step of +0.15 V and a 0/-0.3 V square, both zero before
