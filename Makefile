@@ -1,19 +1,32 @@
 # Estrix: the README's commands.
-#   make cycle   the whole circuit through its power cycle at the typical
-#                corner, with a plot (doc/plots/cycle.png)
-#   make test    everything CI runs: unit tests of the project's own
-#                measurement code, then `signoff run` on every configuration
-#                in signoff/, then the pending list
+#   make cycle        the whole circuit through its power cycle at the typical
+#                     corner, with a plot; all under build/signoff/cycle
+#   make plot-cycle   the same, and the committed plot doc/plots/cycle.png
+#   make test         everything CI runs: unit tests of the project's own
+#                     measurement code, then `signoff run` on every
+#                     configuration in signoff/, then the pending list
 # Long sweeps, recorded in runs/ (failures too):
 #   make mismatch-bandgap   30-sample mismatch run of the bandgap alone
+#   make ramp-sweep         ramp bench on 1 us to 100 ms ramps at the three
+#                           corners
+#   make crossings          each block's shortest bench and the cycle bench at
+#                           the crossings of crossings/estrix-crossings.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIMJ ?=
+CYCLE_OUT := build/signoff/cycle
+CYCLE_EVENTS := $(CYCLE_OUT)/spec/cycle/typical/events.txt
+RAMPS := 1u,10u,100u,1m,10m,100m
+SWEEP_CORNERS := typical slow_cold fast_hot
+CROSSINGS := crossings/estrix-crossings.toml
+CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs,sf,fs
+CROSSING_BENCHES := bandgap divider comp uvdet delay outdrv cycle
+TIMEFORMAT := cpu %U s user %S s sys, %R s wall
 
-.PHONY: all test unit signoff pending cycle mismatch-bandgap clean
+.PHONY: all test unit signoff pending cycle plot-cycle mismatch-bandgap ramp-sweep crossings clean
 
 all: test
 
@@ -30,14 +43,34 @@ pending:
 test: unit signoff pending
 
 cycle:
-	signoff sim signoff/estrix.toml cycle --corner typical --samples 0 --out build/signoff/cycle
-	$(PYTHON) doc/plot_cycle.py build/signoff/cycle/spec/cycle/typical/events.txt doc/plots/cycle.png
+	signoff sim signoff/estrix.toml cycle --corner typical --samples 0 --out $(CYCLE_OUT)
+	$(PYTHON) doc/plot_cycle.py $(CYCLE_EVENTS) $(CYCLE_OUT)/cycle.png
+
+plot-cycle: cycle
+	$(PYTHON) doc/plot_cycle.py $(CYCLE_EVENTS) doc/plots/cycle.png
 
 mismatch-bandgap:
 	@mkdir -p runs
 	{ date -u +'run on %Y-%m-%d %H:%M UTC'; \
 	  signoff sim signoff/estrix.toml bandgap --corner typical --samples 30 --out build/signoff/mm-bandgap $(SIMJ); } \
 	  2>&1 | tee runs/mismatch-bandgap.log
+
+# Every corner runs even when one fails; the target fails at the end if any did.
+ramp-sweep:
+	@mkdir -p runs
+	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
+	  for corner in $(SWEEP_CORNERS); do \
+	    cmd="signoff sim signoff/estrix.toml ramp --corner $$corner --at tramp=$(RAMPS) --at vdd=3.3 --samples 0 --out build/ramp-sweep/$$corner -j 2"; \
+	    echo "== $$cmd"; time $$cmd || status=1; \
+	  done; echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/ramp-sweep.log
+
+crossings:
+	@mkdir -p runs
+	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    cmd="signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench -j 2"; \
+	    echo "== $$cmd"; time $$cmd || status=1; \
+	  done; echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/crossings.log
 
 clean:
 	rm -rf build

@@ -4,7 +4,10 @@ Run by signoff after the deck, as `python3 benches/events.py cycle|dip`; it read
 the table that the deck wrote with ngspice's wrdata (wr_singlescale and
 wr_vecnames set) into $SIGNOFF_DIR/events.txt: a header line, then rows of
 time, v(vdd), v(rst), v(xdut.cok). It prints figures as `name = number` and exits non-zero
-on a missing, short or garbled table.
+on a missing, short or garbled table, on a table that stops before the stop time
+of the deck's .tran line (run.sp beside it), and on a run in which an expected
+event is absent: one of the cycle's six edges of RESET_N, or one of the dip
+bench's six dips.
 
 RESET_N's state is read with two levels: asserted once it falls below 0.3 V
 (the specification's hold level), released once it rises above half the rail.
@@ -19,6 +22,7 @@ release; on the slow rise of the cycle and on power-up the rail there must lie
 inside the rising band too.
 """
 import os
+import re
 import sys
 
 V_ASSERT = 0.3          # RESET_N below this: asserted (hold level)
@@ -30,10 +34,54 @@ REL_MIN, REL_MAX = 30e-6, 200e-6  # release delay after the rising trip
 ASSERT_MAX = 5e-6       # assertion after a step's start
 DROP = 0.1              # a dip has started once the rail is this far under its
                         # level at the release before it
+DIPS = 6                # dips in benches/dip.sp
+CYCLE_EVENTS = ["release_powerup", "assert_dip", "release_dip", "assert_slow",
+                "release_slow", "hold_rampdown"]
+CYCLE_EDGES = ["release", "assert", "release", "assert", "release", "assert"]
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+         "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class TableError(ValueError):
-    """The waveform table is missing, short or garbled."""
+    """The waveform table is missing, short, garbled or cut before the stop time."""
+
+
+class EventError(ValueError):
+    """An event that the bench's stimulus must produce is absent from the run."""
+
+
+def spice_number(word):
+    """Value of a SPICE number such as 2350u, 2.1m or 1meg (trailing unit letters
+    allowed, as ngspice reads them); TableError for anything else."""
+    m = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
+                     word.strip().lower())
+    if not m:
+        raise TableError(f"not a SPICE number: {word!r}")
+    return float(m.group(1)) * SCALE.get(m.group(2), 1.0)
+
+
+def deck_stop(path):
+    """Stop time of the first .tran line of a deck (its second field)."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise TableError(f"cannot read {path}: {e}") from e
+    m = re.search(r"(?im)^\.tran\s+(\S+)\s+(\S+)", text)
+    if not m:
+        raise TableError(f"{path}: no .tran line")
+    try:
+        return spice_number(m.group(2))
+    except TableError as e:
+        raise TableError(f"{path}: stop time of .tran: {e}") from e
+
+
+def check_complete(t, stop, path="table"):
+    """TableError unless the table reaches the deck's stop time: ngspice writes
+    its last row at exactly that time, so a row short of it means a cut run."""
+    if t[-1] < stop * (1 - 1e-6):
+        raise TableError(f"{path}: ends at {t[-1] * 1e6:.3f} us, before the "
+                         f"deck's stop time of {stop * 1e6:.3f} us")
 
 
 def read_table(path):
@@ -155,6 +203,19 @@ def release_ok(t, vdd, cok, t_rel, after, band=False):
     return t_trip + REL_MIN <= t_rel <= t_trip + REL_MAX
 
 
+def cycle_edges(t, vdd, rst):
+    """Times of the cycle's six edges of RESET_N (release, assert, release,
+    assert, release, assert), None from the first one that is absent or out of
+    that order."""
+    edges = reset_edges(t, vdd, rst)
+    times = []
+    for want, (tt, got) in zip(CYCLE_EDGES, edges):
+        if want != got:
+            break
+        times.append(tt)
+    return times + [None] * (len(CYCLE_EDGES) - len(times))
+
+
 def cycle_events(t, vdd, rst, cok):
     """The six events of the power cycle, each True only inside its window:
     release after power-up, assertion on the dip, release after it, assertion
@@ -162,15 +223,7 @@ def cycle_events(t, vdd, rst, cok):
     and RESET_N held below 0.3 V from 2.6 V down to 1.2 V on the last ramp.
     The edges must come in that order; after an edge out of order no later
     event counts."""
-    edges = reset_edges(t, vdd, rst)
-    expect = ["release", "assert", "release", "assert", "release", "assert"]
-    kinds = [k for _, k in edges]
-    n_in_order = 0
-    for want, got in zip(expect, kinds):
-        if want != got:
-            break
-        n_in_order += 1
-    times = [tt for tt, _ in edges[:n_in_order]] + [None] * (6 - n_in_order)
+    times = cycle_edges(t, vdd, rst)
     ok = [False] * 6
     t12 = crossing(t, vdd, V_VALID, "up")
     t_lo = crossing(t, vdd, RISE_LO, "up")
@@ -229,44 +282,59 @@ def dip_releases(t, vdd, rst, cok):
     return out
 
 
+def cycle_report(t, vdd, rst, cok):
+    """Figures of the cycle bench as (name, value); EventError if any of the six
+    edges is absent, so a run that stops short of an event gives no count."""
+    times = cycle_edges(t, vdd, rst)
+    missing = [name for name, tt in zip(CYCLE_EVENTS, times) if tt is None]
+    if missing:
+        found = len(CYCLE_EVENTS) - len(missing)
+        raise EventError(f"RESET_N gives {found} of the cycle's 6 edges in order; "
+                         f"absent: {', '.join(missing)}")
+    ok = cycle_events(t, vdd, rst, cok)
+    return [(name, int(good)) for name, good in zip(CYCLE_EVENTS, ok)] + [
+        ("good_events", sum(ok))]
+
+
+def dip_report(t, vdd, rst, cok):
+    """Figures of the dip bench as (name, value); EventError unless all six dips
+    are found after the first release, and for a dip that asserted reset and was
+    never released."""
+    dips = dip_releases(t, vdd, rst, cok)
+    if len(dips) != DIPS:
+        raise EventError(f"found {len(dips)} dips after the first release, not {DIPS}")
+    out = []
+    delays = []
+    for i, (asserted, delay) in enumerate(dips):
+        out.append((f"dip{i}_asserted", int(asserted)))
+        if asserted and delay is None:
+            raise EventError(f"dip {i} asserted reset and was never released")
+        if asserted:
+            out.append((f"dip{i}_release_us", round(delay * 1e6, 3)))
+            delays.append(delay)
+    out.append(("dips_asserted", sum(a for a, _ in dips)))
+    if delays:
+        out.append(("release_min_us", round(min(delays) * 1e6, 3)))
+        out.append(("release_max_us", round(max(delays) * 1e6, 3)))
+    return out
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("cycle", "dip"):
         print("usage: events.py cycle|dip", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    table = os.path.join(folder, "events.txt")
     try:
-        t, vdd, rst, cok = read_table(os.path.join(folder, "events.txt"))
-    except TableError as e:
+        t, vdd, rst, cok = read_table(table)
+        check_complete(t, deck_stop(os.path.join(folder, "run.sp")), table)
+        report = cycle_report if argv[1] == "cycle" else dip_report
+        figures = report(t, vdd, rst, cok)
+    except (TableError, EventError) as e:
         print(f"events.py: {e}", file=sys.stderr)
         return 1
-    if argv[1] == "cycle":
-        ok = cycle_events(t, vdd, rst, cok)
-        names = ["release_powerup", "assert_dip", "release_dip", "assert_slow",
-                 "release_slow", "hold_rampdown"]
-        for name, good in zip(names, ok):
-            print(f"{name} = {int(good)}")
-        print(f"good_events = {sum(ok)}")
-        return 0
-    dips = dip_releases(t, vdd, rst, cok)
-    if not dips:
-        print("events.py: no dip found after a release", file=sys.stderr)
-        return 1
-    delays = []
-    stuck = False
-    for i, (asserted, delay) in enumerate(dips):
-        print(f"dip{i}_asserted = {int(asserted)}")
-        if asserted and delay is not None:
-            print(f"dip{i}_release_us = {delay * 1e6:.3f}")
-            delays.append(delay)
-        elif asserted:
-            print(f"events.py: dip {i} asserted reset and was never released", file=sys.stderr)
-            stuck = True
-    print(f"dips_asserted = {sum(a for a, _ in dips)}")
-    if stuck:
-        return 1
-    if delays:
-        print(f"release_min_us = {min(delays) * 1e6:.3f}")
-        print(f"release_max_us = {max(delays) * 1e6:.3f}")
+    for name, value in figures:
+        print(f"{name} = {value}")
     return 0
 
 

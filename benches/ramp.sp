@@ -4,12 +4,18 @@ Estrix ramp bench: reset held on the power-up ramp, release delay, bandgap start
 * the rising trip, v_rise = VREF / k_r, both read in this run: VREF settled at
 * the end, k_r = VTAP/VDD 20 us after DOK rises, while the switch is still
 * closed by the blanking. Only the first release counts; reset asserted again
-* after it voids release_us.
+* after it voids release_us. n_release counts every rise of RESET_N through
+* half the rail from the 1.2 V crossing to the end, so a second release
+* shows as 2.
 .include ip/bandgap.spice
 .include ip/estrix.spice
 
 .param tend = {tramp + 400u}
-.param tmax = {min(max(tramp/2000, 0.5u), 20u)}
+
+* Ramps of 10 ms and longer stopped with "timestep too small" at 5 and 20 us
+* steps (the core's start-up near a 0.85 V rail and DOK's edges near 1.1 V at
+* ss, -40 C), so the step is capped at 2 us; ramps up to 1 ms keep 0.5 us.
+.param tmax = {min(max(tramp/2000, 0.5u), 2u)}
 vsup vsrc 0 pwl(0 0 {tramp} {vdd} {tend} {vdd})
 rsrc vsrc vdd 1
 xdut vdd 0 rst estrix
@@ -45,17 +51,30 @@ meas tran t_rel when rel=0 rise=1 td=$&t_1v2
 let t_after = t_rel + 10u
 meas tran rst_after_min_v min v(rst) from=$&t_after to=$&tend
 meas tran vref_rel find v(xdut.vref) at=$&t_rel
+meas tran vdd_rel find v(vdd) at=$&t_rel
 let vref_err_pct = abs(vref_rel - vref_end)/vref_end*100
+
+* releases over the whole run
+let npts = length(time)
+let high = rel gt 0
+let rises = (high[1,npts-1] gt high[0,npts-2]) * (time[1,npts-1] gt t_1v2)
+let n_release = mean(rises)*(npts - 1)
 
 echo "rst_at_1v2 = $&rst_at_1v2"
 echo "v_rise = $&v_rise"
 echo "hold_max_v = $&hold_max_v"
 echo "rst_after_min_v = $&rst_after_min_v"
+echo "n_release = $&n_release"
+echo "vdd_rel = $&vdd_rel"
 if rst_after_min_v gt 0.3
-  let release_us = (t_rel - t_trip)*1e6
-  echo "release_us = $&release_us"
+  if n_release eq 1
+    let release_us = (t_rel - t_trip)*1e6
+    echo "release_us = $&release_us"
+  else
+    echo "no release_us: RESET_N was released more than once"
+  end
 else
-  echo "released twice: reset asserted again after the first release"
+  echo "no release_us: reset asserted again after the first release"
 end
 echo "vref_end = $&vref_end"
 echo "vref_err_pct = $&vref_err_pct"

@@ -1,8 +1,10 @@
 """Plot of the cycle bench: the rail, RESET_N and COK through the power cycle.
 
-Generator of doc/plots/cycle.png (`make cycle`): reads the events.txt that
-benches/cycle.sp wrote in its run folder and notes on the figure which run
-made it and that it comes from the schematic.
+Generator of doc/plots/cycle.png (`make plot-cycle`; `make cycle` draws it
+under build/): reads the events.txt that benches/cycle.sp wrote in its run
+folder, refuses a table that stops before the stop time of the run.sp beside
+it, and notes on the figure which run made it and that it comes from the
+schematic.
 """
 import os
 import sys
@@ -17,6 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main(src, dst):
     t, vdd, rst, cok = events.read_table(src)
+    events.check_complete(t, events.deck_stop(os.path.join(os.path.dirname(src), "run.sp")), src)
     ok = events.cycle_events(t, vdd, rst, cok)
     us = [x * 1e6 for x in t]
     fig, ax = plt.subplots(figsize=(8, 3.6), dpi=100)

@@ -159,9 +159,105 @@ def test_bad_tables_fail(name):
         events.read_table(os.path.join(CASES, name))
 
 
+@pytest.mark.parametrize("word,value", [("2350u", 2350e-6), ("2.1m", 2.1e-3), ("1meg", 1e6),
+                                        ("10n", 10e-9), ("2350us", 2350e-6), ("5", 5.0),
+                                        ("1e-3", 1e-3), ("0.5U", 0.5e-6)])
+def test_spice_number_known_answer(word, value):
+    assert events.spice_number(word) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("word", ["{tend}", "u", "2350x u", ""])
+def test_spice_number_refuses_garbage(word):
+    with pytest.raises(events.TableError):
+        events.spice_number(word)
+
+
+def test_deck_stop_is_the_second_field(tmp_path):
+    # step, stop, start, maximum step: only the stop must be taken
+    assert events.deck_stop(os.path.join(CASES, "cycle", "run.sp")) == pytest.approx(2350e-6)
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n* .tran 1u 9u\n.TRAN 0.1u 2.1m 0 0.5u\n.end\n")
+    assert events.deck_stop(deck) == pytest.approx(2.1e-3)
+
+
+@pytest.mark.parametrize("text", ["title\n.end\n", "title\n.tran 0.1u {tend} 0 0.5u\n",
+                                  "title\n.tran 0.1u\n"])
+def test_deck_stop_fails_without_a_readable_tran(tmp_path, text):
+    deck = tmp_path / "run.sp"
+    deck.write_text(text)
+    with pytest.raises(events.TableError):
+        events.deck_stop(deck)
+    with pytest.raises(events.TableError):
+        events.deck_stop(tmp_path / "no_such_deck.sp")
+
+
+@pytest.mark.parametrize("end,complete", [(2350e-6, True), (2349.5e-6, False), (1175e-6, False)])
+def test_table_must_reach_the_stop_time(end, complete):
+    t = [0.0, 1e-6, end]
+    if complete:
+        events.check_complete(t, 2350e-6)
+    else:
+        with pytest.raises(events.TableError):
+            events.check_complete(t, 2350e-6)
+
+
+def test_cycle_case_counts_six(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", os.path.join(CASES, "cycle"))
+    assert events.main(["events.py", "cycle"]) == 0
+    out = capsys.readouterr().out
+    assert "good_events = 6" in out
+    assert "release_slow = 1" in out
+
+
+def test_truncated_cycle_case_fails(monkeypatch, capsys):
+    # the same table cut at 1300 us, at the bottom of the slow fall
+    monkeypatch.setenv("SIGNOFF_DIR", os.path.join(CASES, "cycle_truncated"))
+    assert events.main(["events.py", "cycle"]) == 1
+    got = capsys.readouterr()
+    assert "good_events" not in got.out
+    assert "ends at 1300.000 us" in got.err and "2350.000 us" in got.err
+
+
+def test_truncated_cycle_names_the_absent_events():
+    t, vdd, rst, cok = events.read_table(os.path.join(CASES, "cycle_truncated", "events.txt"))
+    with pytest.raises(events.EventError, match="4 of the cycle's 6 edges.*release_slow, hold_rampdown"):
+        events.cycle_report(t, vdd, rst, cok)
+
+
+def test_cycle_without_assertions_gives_no_count():
+    t, vdd, _, cok = ideal_cycle()
+    with pytest.raises(events.EventError, match="absent: assert_dip"):
+        events.cycle_report(t, vdd, list(vdd), cok)
+
+
+def test_cycle_report_known_answer():
+    figures = dict(events.cycle_report(*ideal_cycle()))
+    assert figures["good_events"] == 6
+    late = dict(events.cycle_report(*ideal_cycle(release_delay=250 * US)))
+    assert late["good_events"] == 3
+    assert late["release_powerup"] == 0 and late["assert_dip"] == 1
+
+
+def test_dip_report_needs_all_six_dips():
+    delays = [70 * US, 40 * US, 60 * US, 50 * US, 45 * US, 80 * US]
+    figures = dict(events.dip_report(*dips(delays)))
+    assert figures["dips_asserted"] == 6
+    assert figures["release_min_us"] == pytest.approx(40, abs=0.2)
+    assert figures["release_max_us"] == pytest.approx(80, abs=0.2)
+    with pytest.raises(events.EventError, match="found 4 dips"):
+        events.dip_report(*dips(delays[:4]))
+
+
 def test_main_fails_on_a_garbled_table(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", CASES)
     # events.txt in tests/cases is garbled on purpose
     assert events.main(["events.py", "cycle"]) != 0
     assert "good_events" not in capsys.readouterr().out
     assert events.main(["events.py", "nothing"]) != 0
+
+
+def test_main_fails_without_the_deck(monkeypatch, tmp_path, capsys):
+    (tmp_path / "events.txt").write_text(open(os.path.join(CASES, "cycle", "events.txt")).read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert events.main(["events.py", "cycle"]) == 1
+    assert "run.sp" in capsys.readouterr().err
