@@ -9,8 +9,9 @@
 #   make mismatch-bandgap   30-sample mismatch run of the bandgap alone
 #   make ramp-sweep         ramp bench on 1 us to 100 ms ramps at the three
 #                           corners
-#   make crossings          each block's shortest bench and the cycle bench at
-#                           the crossings of crossings/estrix-crossings.toml
+#   make crossings          each block's shortest bench, the ramp and the cycle
+#                           bench at the crossings of crossings/estrix-crossings.toml
+# JOBS (default 2) is the number of ngspice runs at once.
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
@@ -23,7 +24,8 @@ RAMPS := 1u,10u,100u,1m,10m,100m
 SWEEP_CORNERS := typical slow_cold fast_hot
 CROSSINGS := crossings/estrix-crossings.toml
 CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs,sf,fs
-CROSSING_BENCHES := bandgap divider comp uvdet delay outdrv cycle
+CROSSING_BENCHES := bandgap stab_preg stab_core divider comp uvdet delay outdrv ramp cycle
+JOBS ?= 2
 TIMEFORMAT := cpu %U s user %S s sys, %R s wall
 
 .PHONY: all test unit signoff pending cycle plot-cycle mismatch-bandgap ramp-sweep crossings clean
@@ -60,7 +62,7 @@ ramp-sweep:
 	@mkdir -p runs
 	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
 	  for corner in $(SWEEP_CORNERS); do \
-	    cmd="signoff sim signoff/estrix.toml ramp --corner $$corner --at tramp=$(RAMPS) --at vdd=3.3 --samples 0 --out build/ramp-sweep/$$corner -j 2"; \
+	    cmd="signoff sim signoff/estrix.toml ramp --corner $$corner --at tramp=$(RAMPS) --at vdd=3.3 --samples 0 --out build/ramp-sweep/$$corner -j $(JOBS)"; \
 	    echo "== $$cmd"; time $$cmd || status=1; \
 	  done; echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/ramp-sweep.log
 
@@ -68,7 +70,7 @@ crossings:
 	@mkdir -p runs
 	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
 	  for bench in $(CROSSING_BENCHES); do \
-	    cmd="signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench -j 2"; \
+	    cmd="signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench -j $(JOBS)"; \
 	    echo "== $$cmd"; time $$cmd || status=1; \
 	  done; echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/crossings.log
 
