@@ -12,10 +12,9 @@ Estrix ramp bench: reset held on the power-up ramp, release delay, bandgap start
 
 .param tend = {tramp + 400u}
 
-* Ramps of 10 ms and longer stopped with "timestep too small" at 5 and 20 us
-* steps (the core's start-up near a 0.85 V rail and DOK's edges near 1.1 V at
-* ss, -40 C), so the step is capped at 2 us; ramps up to 1 ms keep 0.5 us.
-.param tmax = {min(max(tramp/2000, 0.5u), 2u)}
+* The maximum step is 0.5 us on every ramp. On 10 ms and 100 ms ramps, steps
+* of 1 to 20 us, and a comb of breakpoints fine only near the edges, stopped
+* with "timestep too small" while the bandgap cycles at rails of 0.85-1.05 V.
 vsup vsrc 0 pwl(0 0 {tramp} {vdd} {tend} {vdd})
 rsrc vsrc vdd 1
 xdut vdd 0 rst estrix
@@ -25,7 +24,7 @@ cl rst 0 20p
 * parameter probes
 vp_tend p_tend 0 {tend}
 .save v(vdd) v(rst) v(xdut.vref) v(xdut.vtap) v(xdut.dok) v(p_tend)
-.tran 0.2u {tend} 0 {tmax}
+.tran 0.2u {tend} 0 0.5u
 
 .control
 run
@@ -58,7 +57,7 @@ let vref_err_pct = abs(vref_rel - vref_end)/vref_end*100
 let npts = length(time)
 let high = rel gt 0
 let rises = (high[1,npts-1] gt high[0,npts-2]) * (time[1,npts-1] gt t_1v2)
-let n_release = mean(rises)*(npts - 1)
+let n_release = floor(mean(rises)*(npts - 1) + 0.5)
 
 echo "rst_at_1v2 = $&rst_at_1v2"
 echo "v_rise = $&v_rise"

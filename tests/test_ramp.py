@@ -18,28 +18,31 @@ def count_lines():
     return m.group(1)
 
 
-def n_release(tmp_path, rst):
+def n_release(tmp_path, rst, expected):
     deck = tmp_path / "count.sp"
     deck.write_text(f"""release count test
 vd vdd 0 {RAIL}
 vr rst 0 {rst}
 rd vdd 0 1k
 rr rst 0 1k
-.tran 0.1u 100u
+.tran 0.03u 100u 0 0.03u
 .control
 run
 meas tran t_1v2 when v(vdd)=1.2 rise=1
 let rel = v(rst) - v(vdd)/2
 {count_lines()}
 echo "n_release = $&n_release"
+let exact = n_release eq {expected}
+echo "exact = $&exact"
 .endc
 .end
 """)
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                           text=True, timeout=60)
     found = re.findall(r"(?m)^n_release = (\S+)", done.stdout)
-    assert len(found) == 1, done.stdout + done.stderr
-    return float(found[0])
+    exact = re.findall(r"(?m)^exact = (\S+)", done.stdout)
+    assert len(found) == 1 and len(exact) == 1, done.stdout + done.stderr
+    return float(found[0]), float(exact[0])
 
 
 # RESET_N low from the start (a glitch to 0.6 V at a 0.66 V rail comes before
@@ -53,4 +56,8 @@ SWAPPED = "pwl(0 0 10u 3.3 20u 3.3 20.1u 0 100u 0)"
 
 @pytest.mark.parametrize("rst,expected", [(ONCE, 1), (TWICE, 2), (NEVER, 0), (SWAPPED, 0)])
 def test_release_count_known_answer(tmp_path, rst, expected):
-    assert n_release(tmp_path, rst) == pytest.approx(expected, abs=1e-6)
+    # The bench compares the count with 1 in ngspice, so it must be a whole number
+    # there. With this step, a plain mean times length gives 2 - 4e-16 for TWICE.
+    count, exact = n_release(tmp_path, rst, expected)
+    assert count == expected
+    assert exact == 1
