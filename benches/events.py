@@ -289,8 +289,9 @@ def cycle_report(t, vdd, rst, cok):
     missing = [name for name, tt in zip(CYCLE_EVENTS, times) if tt is None]
     if missing:
         found = len(CYCLE_EVENTS) - len(missing)
+        seen = ", ".join(f"{kind} at {tt * 1e6:.1f} us" for tt, kind in reset_edges(t, vdd, rst))
         raise EventError(f"RESET_N gives {found} of the cycle's 6 edges in order; "
-                         f"absent: {', '.join(missing)}")
+                         f"absent: {', '.join(missing)}; edges found: {seen or 'none'}")
     ok = cycle_events(t, vdd, rst, cok)
     return [(name, int(good)) for name, good in zip(CYCLE_EVENTS, ok)] + [
         ("good_events", sum(ok))]

@@ -220,7 +220,9 @@ def test_truncated_cycle_case_fails(monkeypatch, capsys):
 
 def test_truncated_cycle_names_the_absent_events():
     t, vdd, rst, cok = events.read_table(os.path.join(CASES, "cycle_truncated", "events.txt"))
-    with pytest.raises(events.EventError, match="4 of the cycle's 6 edges.*release_slow, hold_rampdown"):
+    with pytest.raises(events.EventError, match="4 of the cycle's 6 edges.*release_slow, hold_rampdown"
+                       ".*release at 164.4 us, assert at 402.0 us, release at 476.1 us, "
+                       "assert at 1150.0 us$"):
         events.cycle_report(t, vdd, rst, cok)
 
 
