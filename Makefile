@@ -66,13 +66,17 @@ ramp-sweep:
 	    echo "== $$cmd"; time $$cmd || status=1; \
 	  done; echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/ramp-sweep.log
 
+# The ramp rows fix a 3.3 V rail, so the ramp bench also runs once on a
+# 3.135 V rail at ff_hot_low, the fast and hot crossing at low supply.
 crossings:
 	@mkdir -p runs
 	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
+	  run() { echo "== $$*"; time "$$@" || status=1; }; \
 	  for bench in $(CROSSING_BENCHES); do \
-	    cmd="signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench -j $(JOBS)"; \
-	    echo "== $$cmd"; time $$cmd || status=1; \
-	  done; echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/crossings.log
+	    run signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench -j $(JOBS); \
+	  done; \
+	  run signoff sim $(CROSSINGS) ramp --corner ff_hot_low --at tramp=10u,500u --at vdd=3.135 --samples 0 --out build/crossings/ramp-low-rail -j $(JOBS); \
+	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/crossings.log
 
 clean:
 	rm -rf build
