@@ -144,9 +144,9 @@ fast_hot.
      - Corner error and mismatch are budgeted at ±1.5% each, with npn banks
        that use area and current ratios together (gain about 4.1).
      - row trip_fall_mismatch_corners, 30 samples at slow_cold and at
-       fast_hot: 55 samples in 2.827-2.890 V, 5 runs stopped by ngspice
-       (R-3)
-     - fixed; the row is pending
+       fast_hot: 2.814-2.892 V, sigma 11.5 mV at slow_cold and 14.5 mV at
+       fast_hot, every run converging (runs/trip-mismatch.log)
+     - fixed, shown
    * - R-1
      - Reset released below the rising trip. A rail ramped from 0 to 2.90 V
        in 1, 10 or 30 us and then held was released 40-135 us later at all
@@ -176,16 +176,25 @@ fast_hot.
        vdd over VTAP), measures the hold up to and the release from the
        rail's crossing of it, takes the first release and fails the run on a
        second.
-     - ramp bench, rows reset_hold and release_delay
-     - fixed
+     - ramp bench, rows reset_hold, release_delay and single_release
+       (n_release, exactly 1 on the 10 us and 500 us ramps); the ramp-rate
+       sweep (runs/ramp-sweep.log) counts the releases on every ramp
+     - fixed, shown at the three corners
    * - R-3
      - Runs stop with "timestep too small": 5 of the 60 runs of
        trip_fall_mismatch_corners and a 100 ms ramp at slow_cold, each at an
        edge of the comparator or the Schmitt trigger.
      - serious
-     - A finer maximum step around the switching edges only.
-     - row trip_fall_mismatch_corners
-     - in progress
+     - The stops sat at slow decisions of the main comparator, the blanking
+       comparator and the Schmitt trigger. Their high-gain nodes now carry
+       13.5-24 fF of cap_cmim. The trip bench turns its sweep round after
+       the reset, paces its step near 0.1 us while a comparator decides, and
+       adds 1 fF on every node; the ramp bench takes a 0.5 us step on every
+       ramp.
+     - runs/trip-mismatch.log (99 trip runs, all converging);
+       runs/ramp-sweep.log (18 ramps of 1 us to 100 ms, all converging)
+     - fixed, shown at the three corners; stops remain at some crossings
+       (signoff/pending)
    * - R-4
      - uvdet's Q2 was not held near Vcb = 0. At ff, 125 C it sat at Vcb
        -0.32 V and Vce 35 mV on a 2.0 V rail, saturated.
@@ -214,9 +223,11 @@ fast_hot.
      - benches/events.py accepted a truncated table. It checked neither the
        end time nor that every expected event was present.
      - moderate
-     - Both checks, with a unit test on a truncated table.
-     - tests/test_events.py
-     - in progress
+     - The table must reach the stop time of the deck's ``.tran`` line, and
+       all six cycle edges and all six dips must be present; otherwise the
+       script exits 1 and names what is absent.
+     - tests/test_events.py (a full and a truncated cycle table)
+     - fixed
    * - R-7
      - Stale comments: VREF given as about 1.17 V in ip/estrix.spice (it is
        1.040 V), uvdet's collector range and BVCEO, and bgamp's loop figures.
@@ -227,9 +238,10 @@ fast_hot.
    * - R-8
      - ``make cycle`` rewrote the committed plot doc/plots/cycle.png.
      - minor
-     - Output under build/, and a separate target for the committed plot.
+     - ``make cycle`` writes under build/signoff/cycle; ``make plot-cycle``
+       redraws the committed plot.
      - Makefile
-     - in progress
+     - fixed
    * - R-9
      - On recovery from a deep brown-out (1.5 V back to 3.3 V) VREF
        overshoots by up to 27% (fast_hot) for about 25 us and COK falls
@@ -243,10 +255,14 @@ fast_hot.
        comes at 2.94-2.97 V, after 37.7 us at fast_hot, against the 30 us
        floor.
      - moderate
-     - Being worked on.
-     - the ramp-rate sweep (runs/) and the crossing fast and hot at low
-       supply
-     - in progress
+     - None needed on the present circuit. The ramp-rate sweep gives a
+       release delay of 44.2 us at the least (fast_hot, 1 ms ramp) and
+       87.5 us at fast_hot on the 100 ms ramp, which releases at a 2.945 V
+       rail. At fast and hot with a 3.135 V rail the release comes 79.0 us
+       (10 us ramp) and 44.2 us (500 us ramp) after the rising trip.
+     - runs/ramp-sweep.log (0-to-3.3 V ramps of 1 us to 100 ms at the three
+       corners) and runs/crossings.log (ff_hot_low)
+     - shown
    * - RV-1
      - Driving the hysteresis switch from the released state instead of
        GOOD. The rising trip would then govern the whole delay, and a part

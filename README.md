@@ -77,9 +77,11 @@ runs/mismatch-bandgap.log, schematic): sigma(VREF) = 4.1 mV, 0.40%.
 
 The main job, the whole circuit through its power cycle at the typical corner
 (0 to 3.3 V, a 1 us dip to 2.6 V, a slow fall through the trip and back, the
-ramp to 0 V), with a plot in doc/plots/cycle.png:
+ramp to 0 V), with a plot in build/signoff/cycle/cycle.png:
 
     make cycle
+
+`make plot-cycle` runs the same and redraws the committed doc/plots/cycle.png.
 
 The tests, as CI runs them (unit tests of the project's own measurement code,
 then `signoff run` on every configuration in signoff/, then the pending list):
@@ -103,5 +105,6 @@ signoff/pending, which CI prints.
 reset-event measurement of the cycle and dip benches); `signoff/` the
 configuration, the locked limits copy and the pending list; `tests/` unit
 tests of the project's own measurement code (`tests/cases/` its inputs);
-`doc/` design notes, the design review table and plots; `runs/` recorded
+`crossings/` the configuration of the crossings run, kept outside signoff/ so
+that CI does not run it; `doc/` design notes, the design review table and plots; `runs/` recorded
 results of long sweeps.

@@ -183,8 +183,9 @@ names the bench it came from. The newest entries are at the end of each part.
   after RESET_N asserts, which halves the simulated span; a pacer (a sine
   across 1 pF, off the circuit) holds the step near 0.1 us only while a
   comparator is deciding; and 1 fF from every node to ground (cshunt). The
-  pacer alone left 8 of 99 runs stopped (tried at 100 kHz and 250 kHz), the
-  capacitance alone 1 of the 8, both together none of them. The sweep runs
+  pacer alone left 2 of 33 runs stopped at 100 kHz (slow_cold) and 6 of 99
+  at 250 kHz; with cshunt added, 2 of 99 (the Schmitt's flip and the end of
+  blanking). The last step is the capacitance on the high-gain nodes below. The sweep runs
   at 0.5 V/ms rather than 0.2 V/ms to shorten the paced decisions; at
   typical it reads the falling trip 1.9 mV lower and the hysteresis 3.2 mV
   wider than 0.2 V/ms does, as RESET_N asserts about 2 us after the rail
@@ -201,3 +202,31 @@ names the bench it came from. The newest entries are at the end of each part.
 - **A loop in events.py never ended**: the next crossing was searched from
   an interpolated time that lay before its own sample. Fix: walk the samples
   once.
+- **The ramp bench stopped with "timestep too small" on 10 ms and 100 ms
+  ramps** at slow_cold (1.05 V and 0.85 V rails, 5 us and 20 us maximum
+  steps) and at typical (0.95 V and 0.88 V with 2 us and 1 us steps). Cause:
+  on slow ramps at a 0.85-1.05 V rail the bandgap relaxes: VREG falls from
+  about 0.9 V to 0.02 V within 50 us and recovers every 0.3-0.5 ms, and vg
+  swings 0.2-0.27 V below ground. A comb of breakpoints near the edges
+  failed the same way and cost 1.6 times a global step of the same size.
+  Fix: a 0.5 us maximum step on every ramp; all 18 runs of the ramp-rate
+  sweep converge (runs/ramp-sweep.log). The relaxation itself is open
+  (signoff/pending).
+- **The ramp bench withheld release_us with n_release = 1 printed.** A count
+  formed as mean times length came out as 0.99999 in ngspice. Fix: rounded
+  to a whole number; tests/test_ramp.py checks it.
+- **events.py accepted a truncated table**, and an absent event counted only
+  as a missed window, so a cut dip table gave release_min_us over fewer dips.
+  Fix: the table must reach the deck's stop time, and all six cycle edges
+  and all six dips must be present.
+- **Slow comparator decisions stopped ngspice** in every kind of bench (the
+  first full CI run on the blanked circuit: the trip bench at typical,
+  -40 C and the ripple bench at typical and fast_hot, -40 C, all at the end
+  of blanking). The second stages of the main and blanking comparators and
+  the Schmitt's mid node are high-gain nodes with under 2 fF, so a step of
+  a microsecond across their edge is a stiff jump. Fix: cap_cmim of 13.5 fF
+  on the main comparator's y and the Schmitt's y, 24 fF on the blanking
+  comparator's bgp; their edges now take 20 ns to 1 us. The three failing
+  runs then passed the end of blanking. Without the pacer the trip bench
+  still stopped in 6 of its 99 runs; with the pacer and cshunt all 99
+  converged (runs/trip-mismatch.log), about 38 CPU-s a run.
