@@ -73,6 +73,7 @@ xbn2 bo bd vss vss sg13_hv_nmos w=1u l=4u
 xbl bgp ib vdd vdd sg13_hv_pmos w=1u l=10u       ; second-stage load, ib/2
 xbg bgp bo vss vss sg13_hv_nmos w=1u l=1u        ; bgp = 1 once cb > vt
 xcbp bgp vss cap_cmim w=4u l=4u                  ; 24 fF: a 1 us edge, not a stiff node
+xbf cb bgb vdd vdd sg13_hv_pmos w=0.5u l=4u      ; latch: lifts cb to the rail once bgok rises; xbr still wins
 xbo1 bgb bgp vdd vdd sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverters
 xbo2 bgb bgp vss vss sg13_hv_nmos w=0.5u l=0.5u
 xbo3 bgok bgb vdd vdd sg13_hv_pmos w=0.5u l=0.5u
@@ -100,6 +101,7 @@ xs3 vdd gd s1 vss sg13_hv_nmos w=0.5u l=1.5u    ; 2u/1.5u sets VTH+ ~0.63 vdd
 xs4 s4 f vdd vdd sg13_hv_pmos w=0.5u l=2u
 xs5 gd f s4 vdd sg13_hv_pmos w=0.5u l=2u
 xs6 vss gd s4 vdd sg13_hv_pmos w=0.5u l=1.5u    ; sets VTH- ~0.30 vdd
+xcgd gd vss cap_cmim w=3u l=3u                   ; 13.5 fF: the flip is integrated, not jumped
 
 * buffers, good = gd
 xi1 gdn gd vdd vdd sg13_hv_pmos w=0.5u l=0.5u   ; minimum inverters
