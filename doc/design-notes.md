@@ -230,3 +230,13 @@ names the bench it came from. The newest entries are at the end of each part.
   runs then passed the end of blanking. Without the pacer the trip bench
   still stopped in 6 of its 99 runs; with the pacer and cshunt all 99
   converged (runs/trip-mismatch.log), about 38 CPU-s a run.
+- **The blanking comparator chattered under ripple.** With 300 mV of 1 MHz
+  ripple from power-up, cb - vt swings by about 20 mV with the rail, so BGOK
+  toggled several times within 1 us as cb passed vt, and ngspice stopped
+  there (ripple bench, typical, -40 C). Cause: a plain comparator on a
+  5 mV/us ramp with no hysteresis. Fix: a weak PMOS (0.5u/4u) from the rail
+  to cb, gated by BGOK's inverse, latches the decision by lifting cb to the
+  rail; the 1u/0.5u reset NMOS still empties cb when DOK falls. T_b is
+  unchanged (45.5 us at typical, delay bench). The deglitch Schmitt's
+  output gd, which then stopped ngspice as f crossed its rippling
+  threshold, also carries 13.5 fF.
