@@ -1,29 +1,7 @@
 Estrix bandgap start-up bench: VREF on rail ramps of 10 us to 10 ms, kicks under ripple
-* What it measures and how (the bandgap alone; five copies, each on its own
-* rail driven from {vdd} through 1 Ohm, sinks loaded as in the circuit by a
-* diode-connected sg13_hv_pmos 2u/4u on the rail, VREF by 50 fF):
-* copies 1-4, rail 0 -> {vdd} in 10 us, 100 us, 1 ms, 10 ms, then flat to
-* 10.4 ms; the settled VREF of each is its value at 10.39 ms.
-*   vref_err_at_2v3_pct_10u (_100u, _1m, _10m)
-*       |VREF - settled VREF| / settled VREF, %, at the moment the rising rail
-*       passes 2.3 V (below the detector's V_det, 2.3-2.6 V)
-*   vref_over_pct_10u (_100u, _1m, _10m)
-*       (highest VREF - settled VREF) / settled VREF, %: start-up overshoot
-*   v_valid_1pct_100u (_1m, _10m)
-*       the rail at the last moment of the ramp at which VREF was more than 1%
-*       away from its settled value
-* copy 5, the five cells instantiated as in ip/bandgap.spice with 0 V ammeters
-* on the two kick wires and on bgstart's two supply pins; rail 0 -> {vdd} in
-* 10 us; from 150 us to 250 us a 0/-0.3 V square at 1 MHz with 10 ns edges:
-*   i_start_ua       bgstart's current (rail and VREG pins) at 140 us
-*   i_kick_leak_na   current in the two kick wires at 140 us, after start
-*   s_ripple_max_mv  the highest start-up node s under the ripple
-*   i_kick_ripple_na the largest kick current (either wire) under the ripple
-*   vref_ripple_mv   the largest |VREF - VREF at 149 us| under the ripple
-* A figure whose measurement fails prints -999.
 .include ip/bandgap.spice
 
-* ---- copies 1-4: ramps
+* copies 1-4: ramps of 10 us, 100 us, 1 ms and 10 ms, then flat to 10.4 ms
 vs1 src1 0 pwl(0 0 10u {vdd} 10.4m {vdd})
 rs1 src1 vdd1 1
 xbg1 vdd1 0 vref1 ibc1 ibd1 bandgap
@@ -49,7 +27,8 @@ xlc4 ibc4 ibc4 vdd4 vdd4 sg13_hv_pmos w=2u l=4u
 xld4 ibd4 ibd4 vdd4 vdd4 sg13_hv_pmos w=2u l=4u
 cv4 vref4 0 50f
 
-* ---- copy 5: ripple after start, kick currents
+* copy 5: the cells with ammeters on the kick wires and bgstart's supplies,
+* 300 mV of 1 MHz square ripple from 150 us to 250 us
 vs5 src5 vm5 pwl(0 0 10u {vdd} 10.4m {vdd})
 vrip5 vm5 0 pulse(0 -0.3 150u 10n 10n 490n 1u 100)
 rs5 src5 vdd5 1
@@ -71,7 +50,9 @@ cv5 vref5 0 50f
 + v(vref5) v(xstart5.s) i(vmstart) i(vmsreg) i(vmk) i(vmc)
 .control
 run
-* ---- ramps
+
+* error at a 2.3 V rail, overshoot, and last rail 1% off
+* A figure whose measurement fails prints -999.
 let nm = 4
 foreach k 1 2 3 4
   let vset = -999
@@ -124,7 +105,8 @@ foreach k 1 2 3 4
     end
   end
 end
-* ---- ripple copy
+
+* leakage after start, and the kicks under ripple
 let ist = -999
 let isr = -999
 let ik = -999

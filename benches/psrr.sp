@@ -1,17 +1,7 @@
 Estrix bandgap reference PSRR from the rail
-* What it measures and how:
-* The bandgap (ip/bandgap.spice) on a rail driven from {vdd} through 1 Ohm,
-* its sinks loaded as in the circuit by diode-connected sg13_hv_pmos 2u/4u on
-* the rail, VREF loaded by 50 fF (the comparator's gate and the wire). The
-* rail source carries a 1 V AC signal; .ac from 1 Hz to 100 MHz at the
-* closed loops' operating point.
-*   psrr_100k_db   -20*log10(|v(vref)/v(vdd)|) at 100 kHz, positive dB of rejection
-*   psrr_dc_db, psrr_1meg_db   the same at 1 Hz and 1 MHz
-*   vreg_100k_db   VREG's own rejection at 100 kHz (the pre-regulator's share)
-* The operating point is checked first (VREF within 10% of 1.04 V, VREG above
-* 1.8 V): a deck that found the all-off state prints no figure.
 .include ip/bandgap.spice
 
+* 1 V of AC on the rail, loads as in the circuit
 vs src 0 dc {vdd} ac 1
 rs src vdd 1
 xbg vdd 0 vref ibc ibd bandgap
@@ -26,6 +16,8 @@ let vref_op = v(vref)
 let vreg_op = v(xbg.vreg)
 echo vref_op = $&vref_op
 echo vreg_op = $&vreg_op
+
+* rejection from the rail to VREF, and VREG's share
 if (vref_op gt 0.94) & (vref_op lt 1.14) & (vreg_op gt 1.8)
   ac dec 20 1 100meg
   let rej = -db(v(vref)/v(vdd))

@@ -1,31 +1,7 @@
-Estrix bandgap core-amplifier loop: phase and gain margins (Tian)
-* What it measures and how:
-* The bandgap's five leaf cells are instantiated here as in ip/bandgap.spice,
-* on a rail driven from {vdd} through 1 Ohm, sinks loaded as in the circuit.
-* The core loop (mirror gates vg -> branch currents -> ca, cb -> input pair ->
-* OTA -> vg) is broken at its one wire between the amplifier's output (bgamp
-* port vo) and the mirror's gates (vg, which carry Cc, the bias unit and the
-* start-up's kick device): every load stays in place. The break holds a series
-* voltage injection vz (0 V DC, so the operating point is the closed loop's)
-* and a shunt current injection iz. Two .ac runs (vz, then iz) give
-*   Tv = -v(vo)/v(vg) and Ti = i_vo/i_vg, and the loop gain (Tian/Middlebrook)
-*   T = (Tv*Ti - 1)/(Tv + Ti + 2), positive at DC for negative feedback.
-* pm_deg = 180 + phase(T) where |T| first falls through 1 (phase unwrapped).
-* gm_db = -|T| in dB at the first frequency above that crossing where the
-* phase reaches -180 deg; where the phase never reaches -180 deg below 1 GHz,
-* gm_db is -|T| in dB at the frequency of the most phase lag above the
-* crossing (the closest the loop comes to -180 deg).
-* Below ~100 Hz T's phase sits at -180 deg with |T| ~55 dB: with vg held by
-* the injection, VREG still follows 2.1*VREF through preg, and VREF follows
-* the mirror's Vsg, a positive loop of gain ~6 that gives T a right-half-plane
-* pole; the closed loop is stable (Nyquist: one counter-clockwise encirclement),
-* and the phase rises to -90 deg above it. pm_deg and gm_db are read at and
-* above the crossover, as defined above; the low-frequency gain margin (the
-* gain could fall by |T| at DC, ~50 dB) is printed as t_dc_db.
-* The operating point is checked first (VREF within 10% of 1.04 V, VREG
-* above 1.8 V): a deck that found the all-off state prints no margin.
+Estrix bandgap core-amplifier loop: margins, DC margin and closed-loop step
 .include ip/bandgap.spice
 
+* bandgap cells as in ip/bandgap.spice, loads as in the circuit
 vs src 0 {vdd}
 rs src vdd 1
 xpreg  vdd 0 vref vreg vreg kick nbias preg
@@ -36,9 +12,12 @@ xbias  vreg 0 vg nbias ibc ibd bias
 xlc ibc ibc vdd vdd sg13_hv_pmos w=2u l=4u
 xld ibd ibd vdd vdd sg13_hv_pmos w=2u l=4u
 cv vref 0 50f
-* the break: y = vg (forward input), x = vo (loop output)
+
+* loop break between the amplifier output and the mirror gates
+* The 5 nA step is 2% of the 0.25 uA that each OTA output device carries at
+* 27 C, so the closed loop stays linear (vru moves about 5 mV).
 vz vg vo dc 0 ac 1
-iz 0 vo dc 0 ac 0
+iz 0 vo dc 0 ac 0 pulse(0 5n 20u 100n 100n 1 2)
 .nodeset v(vru)=1.04 v(vreg)=2.2 v(vref)=1.04 v(vg)=1.15 v(vo)=1.15 v(ca)=0.6 v(cb)=0.6 v(kick)=1.6 v(xstart.s)=0
 
 .control
@@ -48,6 +27,8 @@ let vreg_op = v(vreg)
 echo vref_op = $&vref_op
 echo vreg_op = $&vreg_op
 if (vref_op gt 0.94) & (vref_op lt 1.14) & (vreg_op gt 1.8)
+
+  * loop gain, Tian's two injections
   ac dec 40 1m 1g
   let tv = -v(vo)/v(vg)
   alter vz acmag=0
@@ -57,10 +38,18 @@ if (vref_op gt 0.94) & (vref_op lt 1.14) & (vreg_op gt 1.8)
   let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+
+  * The side loop through VREG is positive and gives T a right-half-plane
+  * pole: the phase sits at -180 deg below 100 Hz. The closed loop is stable,
+  * and the gain that keeps it so is T at DC, printed as t_dc_db.
   meas ac t_dc_db find tdb at=1m
+
+  * phase margin at the crossover
   meas ac f_c when tdb=0 fall=1
   meas ac ph_c find tph at=f_c
   let pm_deg = 180 + ph_c
+
+  * gain margin: at -180 deg above the crossover, else at the most lag there
   let above = real(frequency) gt f_c
   let hit = above * (tph lt -180)
   let cand = hit*tdb + (1 - hit)*(-1000)
@@ -79,6 +68,48 @@ if (vref_op gt 0.94) & (vref_op lt 1.14) & (vreg_op gt 1.8)
   let fc_khz = f_c/1e3
   echo fc_khz = $&fc_khz
   wrdata loop.txt tdb tph
+
+  * closed-loop step into vg
+  * vru is read rather than VREF because the Rf-Cf filter would hide ringing.
+  * Each response is normalised to its own final change (0 before, 1 after).
+  tran 20n 250u 0 100n
+  meas tran u0 find v(vru) at=19u
+  meas tran uf find v(vru) at=249u
+  meas tran r0 find v(vref) at=19u
+  meas tran rf find v(vref) at=249u
+  meas tran ud find v(vru) at=229u
+  let step_dvru_mv = 1e3*(uf - u0)
+  echo step_dvru_mv = $&step_dvru_mv
+  let drift = abs((uf - ud)/(uf - u0))
+  if (abs(uf - u0) gt 0.5m) & (abs(rf - r0) gt 0.5m) & (drift lt 0.01)
+    let after = time gt 20.1u
+    let e = (v(vru) - u0)/(uf - u0)
+    let er = (v(vref) - r0)/(rf - r0)
+    let step_over_pct = 100*(vecmax(after*e) - 1)
+    let step_vref_over_pct = 100*(vecmax(after*er) - 1)
+    if step_over_pct lt 0
+      let step_over_pct = 0
+    end
+    if step_vref_over_pct lt 0
+      let step_vref_over_pct = 0
+    end
+    let out = after * (abs(e - 1) gt 0.02)
+    let step_settle_us = 1e6*(vecmax(out*time) - 20u)
+
+    * ringing: entries into the band 1% past the final value
+    let past = e gt 1.01
+    let n = length(past)
+    let now = past[1,n-1]
+    let before = past[0,n-2]
+    let entries = (now - before) gt 0.5
+    let step_ring_peaks = mean(entries)*length(entries)
+    echo step_over_pct = $&step_over_pct
+    echo step_vref_over_pct = $&step_vref_over_pct
+    echo step_settle_us = $&step_settle_us
+    echo step_ring_peaks = $&step_ring_peaks
+  else
+    echo step response not settled or too small: no step figures
+  end
 end
 .endc
 .end
