@@ -215,10 +215,12 @@ fast_hot.
      - The core loop's DC margin (t_dc_db, 52-56 dB) was printed and not
        judged.
      - moderate
-     - A row core_loop_dc_margin (at least 20 dB) and a closed-loop step
-       response.
-     - stab_core bench
-     - in progress
+     - Row core_loop_dc_margin (at least 20 dB): 52.4-56.2 dB. The deck
+       also steps 5 nA into vg in the closed loop: overshoot at most 0.007%,
+       settling 26-37 us, no ringing (rows core_step_overshoot, at most 5%,
+       and core_step_settling, at most 60 us).
+     - stab_core bench at the three corners
+     - fixed, shown
    * - R-6
      - benches/events.py accepted a truncated table. It checked neither the
        end time nor that every expected event was present.
@@ -234,7 +236,7 @@ fast_hot.
      - minor
      - Corrected.
      - reading of the netlists
-     - fixed for estrix and uvdet; bgamp in progress
+     - fixed
    * - R-8
      - ``make cycle`` rewrote the committed plot doc/plots/cycle.png.
      - minor
@@ -247,9 +249,16 @@ fast_hot.
        overshoots by up to 27% (fast_hot) for about 25 us and COK falls
        again for about 10 us. Reset stays asserted.
      - moderate
-     - Cause being found. The start-up kick is the first suspect.
-     - none yet
-     - in progress
+     - The 27% was not reproduced (edges of 1-10 us, dwells of 5-300 us, low
+       levels of 0.8-2.1 V); the worst found was 6.7% at fast_hot, COK never
+       fell again. Cause: the start-up kicks fired for about 3 us on the
+       rail's return with VREF valid. Fix: the core kick is armed only while
+       vru is below the sense threshold (design notes). Overshoot now 3.3-3.9%
+       with 1 us edges, 2.0-2.7% with 10 us edges.
+     - brownout bench, rows brownout_vref_overshoot (at most 5%),
+       release_after_brownout and no_reset_after_brownout_release, at the
+       three corners; the first start-up circuit gives 5.2-6.7%
+     - fixed, shown
    * - R-10
      - The release delay shrinks with the rail. On a 100 ms ramp the release
        comes at 2.94-2.97 V, after 37.7 us at fast_hot, against the 30 us

@@ -85,6 +85,43 @@ names the bench it came from. The newest entries are at the end of each part.
   ramp: bandgap_startup row), but the detector's threshold is not a proof of
   a valid reference on fast ramps. Open.
 
+- **VREF overshot 5.2-6.7% for about 20 us when the rail came back from
+  1.5 V in 1 us** (brownout bench, first start-up circuit: 5.81% at typical,
+  5.18% at slow_cold, 6.68% at fast_hot). The 27% of the first circuit's
+  review was not reproduced for edges of 1-10 us, dwells of 5-300 us and low
+  levels of 0.8-2.1 V, and COK never fell again. Cause: at 1.5 V the
+  bandgap still holds VREF within 2% and the start-up is quiet; on the
+  return Cup couples the rail's 2 V/us onto s faster than the sense can sink
+  it, so the kicks fire for about 3 us with VREF valid, the core kick
+  outpulls the amplifier on vg and Cf keeps the excess. Tried: Cup steered
+  through an NMOS diode (VREF within 1% only at 3.3 V on a 100 us ramp), the
+  pull-up behind 2 MOhm of rppd (within 1% at 2.91 V), a core kick gated by
+  a copy of the core current (stopped too early), a weaker kick (5.1%).
+  Fix: the core kick has a series switch armed from s through a 0.3u/30u
+  PMOS, and a 0.5u/80u copy of the sense holds it off once vru is between
+  the sense threshold and VREF; the gated kick is stronger (W/L 1/30).
+  Overshoot 3.27/3.53/3.94% with 1 us edges and 2.19/2.03/2.72% with 10 us
+  edges (typical/slow_cold/fast_hot). The last phase of start-up is slower:
+  VREF error 30 us after a 10 us ramp 1.50% at slow_cold (was 1.21%).
+- **The brownout bench stopped with "timestep too small" at GOOD's rising
+  edge** (fast_hot, 10 us edges). Fix: breakpoints every 0.1 us from the
+  return through GOOD's rise.
+- **The core loop's closed-loop step settles in 26-37 us although its
+  crossover is 49-53 kHz.** ca and cb settle within about 7 us; vru keeps
+  moving because VREG follows the filtered VREF through the positive side
+  loop. No overshoot or ringing at any corner (stab_core bench).
+- **Derivations of the bandgap's sizes.** Q1 is 32 x Nx=1 at 8 units and Q2
+  48 x Nx=10 at 2 units: a density ratio of 60, dVbe = VT ln 60 = 108 mV and
+  a PTAT gain of about 4.1; sigma(dVbe) = VT 0.1 sqrt(1/32 + 1/48) = 0.59 mV,
+  about 2.4 mV at VREF. R2/R1 = 33/8 puts the zero temperature coefficient at
+  tt. The OTA is symmetrical so that vg swings from 0.2 V to VREG - 0.2 V;
+  its filter Rf + Cf (pole near 20 kHz) sits outside the loop. The start-up
+  sense threshold is 0.77 V (0.86 V at ss, -40 C, 0.64 V at ff, 125 C),
+  above the half-started states (vru 0.45-0.74 V). In stab_core the loop
+  gain is T = (Tv Ti - 1)/(Tv + Ti + 2) from Tian's two injections; the side
+  loop through VREG has a gain of about 6, so T has a right-half-plane pole
+  and t_dc_db is the gain that keeps the closed loop stable.
+
 ## Divider, comparator and detector
 
 - **Comparator decision 1.64 us (over 1.5 us).** Cause: the first stage's
