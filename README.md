@@ -40,38 +40,54 @@ levels above (ports of the top: VDD VSS RESET_N).
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), simulated
-in ngspice 45 by `signoff run signoff/estrix.toml` on 2026-12-22 at the three
-corners of the locked limits (typical: tt, 3.3 V, 27 C; slow_cold: ss, wcs
-passives and npn, 3.135 V, -40 C; fast_hot: ff, bcs, 3.6 V, 125 C), with the
-temperatures and ramps that each row sets; the range is over all of those
-runs. Its table is recorded in runs/signoff-table.md.
+in ngspice 45 by `signoff run signoff/estrix.toml` in the CI run of
+2026-12-22 on a fresh clone of commit ea384eb, at the three corners of the
+locked limits (typical: tt, 3.3 V, 27 C; slow_cold: ss, wcs passives and npn,
+3.135 V, -40 C; fast_hot: ff, bcs, 3.6 V, 125 C), with the temperatures,
+ramps and samples that each row sets; the range is over all of those runs.
+Its table is recorded in runs/signoff-table.md.
 
 | row (specification) | limit | result, schematic | state |
 |---|---|---|---|
-| falling trip, 3 corners x 3 temperatures | 2.765-2.935 V | 2.843-2.875 V | met |
-| falling trip, 30 mismatch samples at typical | 2.765-2.935 V | 2.844-2.883 V | met |
-| hysteresis | 50-150 mV | 101-105 mV | met |
+| falling trip, 3 corners x 3 temperatures | 2.765-2.935 V | 2.842-2.874 V | met |
+| falling trip, 30 mismatch samples at typical | 2.765-2.935 V | 2.836-2.888 V | met |
+| hysteresis | 50-150 mV | 104-109 mV | met |
 | RESET_N held from a 1.2 V rail, 10 us and 500 us ramps | <= 0.3 V | <= 0.019 V | met |
-| release after the rising trip | 30-200 us | 42-120 us | met |
-| lowest RESET_N under 300 mV square ripple, 100 kHz and 1 MHz | >= 2.31 V | >= 3.17 V | met |
-| assertion after a 1 us step from 3.3 V to 2.6 V | <= 5 us | 1.69-1.91 us | met |
-| quiescent current at 3.3 V, typical | <= 30 uA | 16.1 uA | met |
+| release after the rising trip | 30-200 us | 45-176 us | met |
+| lowest RESET_N under 300 mV square ripple, 100 kHz and 1 MHz | >= 2.31 V | >= 3.17 V in 17 of 18 runs; one run stopped by ngspice | pending |
+| assertion after a 1 us step from 3.3 V to 2.6 V | <= 5 us | 1.74-1.97 us | met |
+| quiescent current at 3.3 V, typical | <= 30 uA | 16.5 uA | met |
 | power cycle, six events (typical; every corner) | 6 | 6; 6 | met |
 | pre-regulator loop: phase, gain margin | >= 45 deg, >= 10 dB | 62-79 deg, 54-59 dB | met |
-| core amplifier loop: phase, gain margin | >= 45 deg, >= 10 dB | 71 deg, 18.5-19.1 dB | met |
+| core amplifier loop: phase, gain margin | >= 45 deg, >= 10 dB | 70.6-71.4 deg, 18.5-19.1 dB | met |
 | bandgap started at release, both ramps | <= 1% | <= 0.19% | met |
 | model against transistors | <= 10 mV | model not built yet | pending |
 | reference PSRR at 100 kHz (stretch; extracted core) | >= 45 dB | 59-60 dB (schematic) | printed |
 | 3-sigma trip spread, 1000 model samples (stretch) | <= 2% | model not built yet | pending |
 
-The project's own rows (signoff/estrix.toml): release after dips of 0.4 to
-3 us that asserted reset, 47-107 us (30-200 us); falling trip over 30
-mismatch samples at slow_cold and at fast_hot, 2.827-2.890 V in the 55
-samples that ran, 5 runs stopped by ngspice (signoff/pending);
-V_bg_valid 1.38-1.54 V (<= 2.2 V, <= 2.1 V at slow_cold); V_det 2.44-2.59 V
-(2.2-2.70 V); hysteresis switch Ron 0.6-1.2% of Rh (<= 2%). The bandgap
-alone, 30 mismatch samples at typical (`make mismatch-bandgap`,
-runs/mismatch-bandgap.log, schematic): sigma(VREF) = 4.1 mV, 0.40%.
+The project's own rows (signoff/estrix.toml), from the same run:
+
+| row | limit | result, schematic |
+|---|---|---|
+| falling trip, 30 mismatch samples at slow_cold and at fast_hot | 2.765-2.935 V | 2.822-2.894 V |
+| release after dips of 0.4 to 3 us that asserted reset | 30-200 us | 47-107 us |
+| RESET_N on rails ramped in 1-30 us to 2.90 and 2.93 V and held | <= 0.3 V | <= 0.021 V |
+| release under 100 kHz ripple from power-up; RESET_N after it | 30-200 us; >= 2.31 V | 77-168 us; >= 3.00 V |
+| release when the rail sags to 2.92 V in the delay; RESET_N after it | 30-200 us; >= 2.31 V | 77-161 us; 2.91 V |
+| releases on each power-up ramp | exactly 1 | 1 |
+| V_bg_valid (all; slow_cold) | <= 2.2 V; <= 2.1 V | 1.38-1.54 V; 1.51 V |
+| V_det (all; slow_cold) | 2.2-2.7 V; 2.4-2.6 V | 2.43-2.56 V; 2.51 V |
+| detector Q2: Vcb where DOK rises; Vce at the rail | ±0.1 V; <= 1.5 V | -3.6 to -1.6 mV; 0.38-0.66 V |
+| hysteresis switch Ron, share of Rh | <= 2% | 0.58-1.16% |
+| core loop gain over the side loop through VREG | >= 20 dB | 52-56 dB |
+| core loop step: overshoot; settling to 2% | <= 5%; <= 60 us | 0.007%; 26-37 us |
+| VREF overshoot after a brown-out to 1.5 V; release; RESET_N after | <= 5%; 30-200 us; >= 2.31 V | 2.2-3.9%; 85-162 us; >= 3.13 V, 5 of 6 runs (one stopped by ngspice, pending) |
+
+The bandgap alone, 30 mismatch samples at typical (`make mismatch-bandgap`,
+runs/mismatch-bandgap.log, schematic): sigma(VREF) = 4.1 mV, 0.40%. The
+ramp-rate sweep (`make ramp-sweep`, runs/ramp-sweep.log) and the crossings
+(`make crossings`, runs/crossings.log) are recorded runs outside CI; what
+they found still open stands in signoff/pending.
 
 ## Commands
 
