@@ -28,6 +28,9 @@ vp_tend p_tend 0 {tend}
 vtick tick 0 pulse(0 1m {tup} 10n 10n 90n 0.2u 500)
 rtick tick 0 1meg
 
+* trtol 1: a tighter truncation-error bound; with the default 7 one run
+* stopped after the rail's return
+.option trtol=1
 .tran 0.1u {tend} 0 0.5u
 
 .control

@@ -34,6 +34,9 @@ cpace pace 0 1p
 .func near(d, w) = 0.5*(1 - tanh((abs(d) - w)/(w/4)))
 .func band(x, lo, hi) = 0.25*(1 + tanh((x - lo)/0.005))*(1 + tanh((hi - x)/0.005))
 .option cshunt=1e-15
+* gmin 1e-10 (70 pA across a junction at 0.7 V, far under any bias here):
+* with it the end of blanking no longer stops ngspice in any run
+.option gmin=1e-10
 .save v(rst) v(xdut.vcap) v(p_tr0) v(p_tend)
 .tran 5n {tend} 0 0.25u
 
