@@ -193,9 +193,9 @@ fast_hot.
        ramp.
      - runs/trip-mismatch.log (99 trip runs, all converging);
        runs/ramp-sweep.log (18 ramps of 1 us to 100 ms, all converging)
-     - fixed on the trip and ramp benches; one run of the ripple bench and
-       one of the brownout bench still stop, and some runs at the
-       crossings (signoff/pending)
+     - fixed, shown: every run of CI converges (the ripple bench also takes
+       gmin 1e-10 and the brownout bench trtol 1); six runs at the crossings
+       still stop (signoff/pending)
    * - R-4
      - uvdet's Q2 was not held near Vcb = 0. At ff, 125 C it sat at Vcb
        -0.32 V and Vce 35 mV on a 2.0 V rail, saturated.

@@ -41,7 +41,7 @@ levels above (ports of the top: VDD VSS RESET_N).
 
 Every figure below is from the schematic (no layout is drawn yet), simulated
 in ngspice 45 by `signoff run signoff/estrix.toml` in the CI run of
-2026-12-22 on a fresh clone of commit ea384eb, at the three corners of the
+2026-12-22 on a fresh clone of commit d9094b6, at the three corners of the
 locked limits (typical: tt, 3.3 V, 27 C; slow_cold: ss, wcs passives and npn,
 3.135 V, -40 C; fast_hot: ff, bcs, 3.6 V, 125 C), with the temperatures,
 ramps and samples that each row sets; the range is over all of those runs.
@@ -54,7 +54,7 @@ Its table is recorded in runs/signoff-table.md.
 | hysteresis | 50-150 mV | 104-109 mV | met |
 | RESET_N held from a 1.2 V rail, 10 us and 500 us ramps | <= 0.3 V | <= 0.019 V | met |
 | release after the rising trip | 30-200 us | 45-176 us | met |
-| lowest RESET_N under 300 mV square ripple, 100 kHz and 1 MHz | >= 2.31 V | >= 3.17 V in 17 of 18 runs; one run stopped by ngspice | pending |
+| lowest RESET_N under 300 mV square ripple, 100 kHz and 1 MHz | >= 2.31 V | >= 3.17 V | met |
 | assertion after a 1 us step from 3.3 V to 2.6 V | <= 5 us | 1.74-1.97 us | met |
 | quiescent current at 3.3 V, typical | <= 30 uA | 16.5 uA | met |
 | power cycle, six events (typical; every corner) | 6 | 6; 6 | met |
@@ -81,7 +81,7 @@ The project's own rows (signoff/estrix.toml), from the same run:
 | hysteresis switch Ron, share of Rh | <= 2% | 0.58-1.16% |
 | core loop gain over the side loop through VREG | >= 20 dB | 52-56 dB |
 | core loop step: overshoot; settling to 2% | <= 5%; <= 60 us | 0.007%; 26-37 us |
-| VREF overshoot after a brown-out to 1.5 V; release; RESET_N after | <= 5%; 30-200 us; >= 2.31 V | 2.2-3.9%; 85-162 us; >= 3.13 V, 5 of 6 runs (one stopped by ngspice, pending) |
+| VREF overshoot after a brown-out to 1.5 V; release; RESET_N after | <= 5%; 30-200 us; >= 2.31 V | 2.0-3.9%; 85-162 us; >= 3.12 V |
 
 The bandgap alone, 30 mismatch samples at typical (`make mismatch-bandgap`,
 runs/mismatch-bandgap.log, schematic): sigma(VREF) = 4.1 mV, 0.40%. The

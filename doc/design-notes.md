@@ -277,13 +277,15 @@ names the bench it came from. The newest entries are at the end of each part.
   unchanged (45.5 us at typical, delay bench). The deglitch Schmitt's
   output gd, which then stopped ngspice as f crossed its rippling
   threshold, also carries 13.5 fF.
-- **The ripple and brownout benches still stop in one run each.** After the
+- **The ripple and brownout benches stopped in one run each.** After the
   start-up change of the bandgap, the ripple bench stopped at typical,
   100 kHz, 27 C as the blanking latch closed (65.5 us), and the brownout
   bench at slow_cold with 10 us edges at 409 us. Tried on the ripple run: a
   step pacer at 250 kHz and at 1 MHz with 1 fF on every node (each moved
   the stop to another run of the 18), itl4 60 (no change), gmin 1e-10,
   trtol 1 and backward Euler (each passed the failing run; backward Euler
-  took about four times as long on every run, beyond CI's budget). Open:
-  both rows stand in signoff/pending with the figures of the runs that
-  finished.
+  took about four times as long on every run, beyond CI's budget). Fix:
+  gmin 1e-10 in the ripple bench (70 pA across a junction at 0.7 V, far
+  under any bias) and trtol 1 in the brownout bench; all 18 ripple runs and
+  all 6 brownout runs converge, with the same figures as before where both
+  ran (RESET_N at least 3.17 V; VREF overshoot 2.0-3.9%).
