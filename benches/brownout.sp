@@ -73,7 +73,7 @@ let now = high[1,n-1]
 let before = high[0,n-2]
 let inside = window[1,n-1]
 let falls = inside * ((before - now) gt 0.5)
-let cok_falls = mean(falls)*length(falls)
+let cok_falls = floor(mean(falls)*length(falls) + 0.5)
 
 echo "vref_over_pct = $&vref_over_pct"
 echo "rst_dwell_max_v = $&rst_dwell_max_v"
