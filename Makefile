@@ -2,6 +2,8 @@
 #   make cycle        the whole circuit through its power cycle at the typical
 #                     corner, with a plot; all under build/signoff/cycle
 #   make plot-cycle   the same, and the committed plot doc/plots/cycle.png
+#   make plot-layout  the committed layout plot doc/plots/bgcore-layout.png,
+#                     drawn from build/gds/bgcore.gds by KLayout's Python
 #   make test         everything CI runs: unit tests of the project's own
 #                     measurement code, then `signoff run` on every
 #                     configuration in signoff/, then the pending list
@@ -15,6 +17,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIMJ ?=
@@ -28,7 +31,7 @@ CROSSING_BENCHES := bandgap stab_preg stab_core divider comp uvdet delay outdrv 
 JOBS ?= 2
 TIMEFORMAT := cpu %U s user %S s sys, %R s wall
 
-.PHONY: all test unit signoff pending cycle plot-cycle mismatch-bandgap ramp-sweep crossings clean
+.PHONY: all test unit signoff pending cycle plot-cycle mismatch-bandgap ramp-sweep crossings clean plot-layout
 
 all: test
 
@@ -80,3 +83,7 @@ crossings:
 
 clean:
 	rm -rf build
+
+plot-layout: layout
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "set KLAYOUT_PYTHON or PYTHON_EXE to KLayout's Python"; exit 1; }
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/gds/bgcore.gds doc/plots/bgcore-layout.png

@@ -98,6 +98,8 @@ ramp to 0 V), with a plot in build/signoff/cycle/cycle.png:
     make cycle
 
 `make plot-cycle` runs the same and redraws the committed doc/plots/cycle.png.
+`make plot-layout` draws the bandgap core's layout, build/gds/bgcore.gds, into
+the committed doc/plots/bgcore-layout.png.
 
 The tests, as CI runs them (unit tests of the project's own measurement code,
 then `signoff run` on every configuration in signoff/, then the pending list):
@@ -109,7 +111,8 @@ Long sweeps are make targets recorded in runs/ (see the Makefile).
 ## Tools needed
 
 ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with pytest and
-matplotlib (installed by .ci/run), and `signoff`, the sign-off command of this
+matplotlib (installed by .ci/run), KLayout's Python at $PYTHON_EXE (for the
+layout plot and its test), and `signoff`, the sign-off command of this
 machine: it runs the benches at the corners of signoff/estrix.limits.toml and
 holds each figure to the specification. Only a last line SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed stands in
