@@ -293,7 +293,7 @@ names the bench it came from. The newest entries are at the end of each part.
   (R2/R1) dVbe over kT/q, read +1.2% at slow_cold, +2.3% at typical and
   +4.4% at fast_hot (bgcore bench, schematic), a spread six times the -0.51%
   that one open Q2 emitter gives. Cause: the npn13G2's diode law at these
-  currents has n of about 1.01 to 1.03, rising with temperature, so kT/q is
+  currents has n of about 1.01 to 1.04, rising with temperature, so kT/q is
   the wrong unit. Fix: the bench divides by n VT measured from Q1's own Vbe
   on doubling its current; the figure now spans -0.02 to +0.27% over the
   three corners, and core_ptat_gain's window of -0.25 to +0.45% fails each
