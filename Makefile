@@ -4,9 +4,11 @@
 #   make plot-cycle   the same, and the committed plot doc/plots/cycle.png
 #   make plot-layout  the committed layout plot doc/plots/bgcore-layout.png,
 #                     drawn from build/gds/bgcore.gds by KLayout's Python
+#   make layout       the bandgap core's GDS, build/gds/bgcore.gds, from
+#                     layout/bgcore.py (also checks the banks' centroids)
 #   make test         everything CI runs: unit tests of the project's own
-#                     measurement code, then `signoff run` on every
-#                     configuration in signoff/, then the pending list
+#                     measurement code, the layout, then `signoff run` on
+#                     every configuration in signoff/, then the pending list
 # Long sweeps, recorded in runs/ (failures too):
 #   make mismatch-bandgap   30-sample mismatch run of the bandgap alone
 #   make ramp-sweep         ramp bench on 1 us to 100 ms ramps at the three
@@ -31,7 +33,7 @@ CROSSING_BENCHES := bandgap stab_preg stab_core divider comp uvdet delay outdrv 
 JOBS ?= 2
 TIMEFORMAT := cpu %U s user %S s sys, %R s wall
 
-.PHONY: all test unit signoff pending cycle plot-cycle mismatch-bandgap ramp-sweep crossings clean plot-layout
+.PHONY: all test unit layout signoff pending cycle plot-cycle mismatch-bandgap ramp-sweep crossings clean plot-layout
 
 all: test
 
@@ -39,13 +41,19 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # signoff run exits 0 on PASS or OPEN (all failures pending), 1 on FAIL.
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
-test: unit signoff pending
+test: unit layout signoff pending
+
+layout: build/gds/bgcore.gds
+
+build/gds/bgcore.gds: layout/bgcore.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "set KLAYOUT_PYTHON or PYTHON_EXE to KLayout's Python"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/bgcore.py $@
 
 cycle:
 	signoff sim signoff/estrix.toml cycle --corner typical --samples 0 --out $(CYCLE_OUT)
@@ -85,5 +93,4 @@ clean:
 	rm -rf build
 
 plot-layout: layout
-	@test -n "$(KLAYOUT_PYTHON)" || { echo "set KLAYOUT_PYTHON or PYTHON_EXE to KLayout's Python"; exit 1; }
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/gds/bgcore.gds doc/plots/bgcore-layout.png
