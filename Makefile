@@ -17,6 +17,7 @@
 #                           bench at the crossings of crossings/estrix-crossings.toml
 # JOBS (default 2) is the number of ngspice runs at once.
 SHELL := /bin/bash
+.DELETE_ON_ERROR:
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

@@ -369,11 +369,11 @@ def main():
         counts[bank] = counts.get(bank, 0) + 1
     print("instances " + ", ".join(f"{k} {v}" for k, v in sorted(counts.items())))
 
+    if failed:
+        sys.exit("bgcore.py: centroids of a matched pair differ by more than one grid step")
     os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
     d.layout.write(sys.argv[1])
     print(f"wrote {sys.argv[1]}")
-    if failed:
-        sys.exit("bgcore.py: centroids of a matched pair differ by more than one grid step")
 
 
 if __name__ == "__main__":
