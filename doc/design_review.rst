@@ -15,7 +15,11 @@ named, *fixed* when the change is made and its figure is still to be
 recorded, *pending* when it stands in signoff/pending, and *in progress* while
 the fix is being made.
 
-Every figure is from the schematic in ngspice. Those of DR-1 to DR-9 and of
+Every figure is from the schematic in ngspice. The bandgap core has since
+been drawn and every bench now simulates its extraction; on the trip and PSRR
+benches at the three corners this moved the falling trip, the hysteresis and
+the PSRR by less than 0.1 mV and 0.01 dB (design notes, Bandgap core
+layout), so the figures below stand. Those of DR-1 to DR-9 and of
 the two cases come from the CI run recorded in runs/signoff-table.md and from
 the named block benches at the three corners, all on the first circuit, before
 the blanking of R-1. Figures of the detector (DR-4, R-4) and of the delay

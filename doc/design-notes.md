@@ -299,3 +299,51 @@ names the bench it came from. The newest entries are at the end of each part.
   three corners, and core_ptat_gain's window of -0.25 to +0.45% fails each
   single-unit slip of Q1, Q2, Q3, R1 or R2 at one corner or more (modified
   copies of the cell, the same bench).
+
+## Bandgap core layout
+
+The core (ip/bgcore.spice) is drawn by layout/bgcore.py from the kit's
+PCells: 96 npn13G2 units and 36 dummies in one array of 10 rows, 45 rppd
+units of 1 um by 50 um in one row (41 for R1 and R2, two dummies at each
+end), and the input pair as a cross-quad of four pmosHV halves of 20u/10u in
+one n-well on tail. Each bank row holds six Q2 units (Nx=10) and two slots of
+three Nx=1 units, Q1-Q3-Q1, placed mirror-wise, so Q1, Q2 and Q3 share a
+centroid exactly, as do R1 and R2 (R1 in slots 3, 8, ..., 37 of 41) and the
+two halves of the pair. The whole core is 215 um by 149 um. `signoff run
+signoff/bgcore.toml` gives zero DRC errors (the kit's deck, density not
+run), an LVS match and core_ptat_gain +0.27% at fast_hot, -0.02% to +0.27%
+over the three corners.
+
+- **DRC M1.b at every Q2 unit.** The Nx=10 PCell draws its collector bar
+  0.44 um tall, against 0.24 um for Nx=1, and the diode strap's collector
+  arm was drawn to the Nx=1 height. It left a notch 0.175 um wide at the end
+  of the bar, under the 0.18 um spacing. Fix: the arm takes the bar's full
+  height for each Nx.
+- **LVS: da and db shorted.** A top and a bottom half of the pair share each
+  column of the cross-quad, and both drain risers ran to the middle of the
+  channel between the rows, where they met. Fix: each drain net has a track
+  on each side of the channel's centre, close to its own devices, and the
+  two tracks of a net are joined on Metal3 past the quad, so no riser
+  crosses the centre.
+- **The extracted npn13G2 units come without selft=0.** Magic's netlist
+  gives each unit its Nx only, so the kit's default self-heating node is
+  simulated in the core (the other blocks keep selft=0). No run stopped for
+  it in the trip and PSRR benches, and the figures below moved by less than
+  0.1 mV; it stays as extracted.
+
+The extracted core (capacitance only, 1.43 pF of wiring) against the
+schematic, from `signoff sim signoff/estrix.toml trip` and `psrr` at the
+three corners, each run once with bgcore's layout key and once without:
+
+| figure | schematic | extracted core |
+|---|---|---|
+| falling trip, typical, -40/27/125 C | 2.8516 / 2.8535 / 2.8536 V | 2.8516 / 2.8535 / 2.8536 V |
+| falling trip, slow_cold, -40/27/125 C | 2.8628 / 2.8682 / 2.8738 V | 2.8628 / 2.8682 / 2.8738 V |
+| falling trip, fast_hot, -40/27/125 C | 2.8449 / 2.8447 / 2.8415 V | 2.8449 / 2.8447 / 2.8415 V |
+| hysteresis, all corners | 103.64-108.80 mV | 103.64-108.77 mV |
+| reference PSRR at 100 kHz | 59.485-60.166 dB | 59.483-60.164 dB |
+
+No trip moved by 2 mV; the largest shift printed is 0.02 mV (slow_cold,
+125 C). The trip is read on a 0.5 V/ms sweep, where the wiring capacitance
+of the core, all on low-impedance nodes, carries no current that matters,
+and the layout keeps the schematic's devices unit for unit.
