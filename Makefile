@@ -56,21 +56,21 @@ build/gds/bgcore.gds: layout/bgcore.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set KLAYOUT_PYTHON or PYTHON_EXE to KLayout's Python"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/bgcore.py $@
 
-cycle:
+cycle: layout
 	signoff sim signoff/estrix.toml cycle --corner typical --samples 0 --out $(CYCLE_OUT)
 	$(PYTHON) doc/plot_cycle.py $(CYCLE_EVENTS) $(CYCLE_OUT)/cycle.png
 
 plot-cycle: cycle
 	$(PYTHON) doc/plot_cycle.py $(CYCLE_EVENTS) doc/plots/cycle.png
 
-mismatch-bandgap:
+mismatch-bandgap: layout
 	@mkdir -p runs
 	{ date -u +'run on %Y-%m-%d %H:%M UTC'; \
 	  signoff sim signoff/estrix.toml bandgap --corner typical --samples 30 --out build/signoff/mm-bandgap $(SIMJ); } \
 	  2>&1 | tee runs/mismatch-bandgap.log
 
 # Every corner runs even when one fails; the target fails at the end if any did.
-ramp-sweep:
+ramp-sweep: layout
 	@mkdir -p runs
 	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
 	  for corner in $(SWEEP_CORNERS); do \
@@ -80,7 +80,7 @@ ramp-sweep:
 
 # The ramp rows fix a 3.3 V rail, so the ramp bench also runs once on a
 # 3.135 V rail at ff_hot_low, the fast and hot crossing at low supply.
-crossings:
+crossings: layout
 	@mkdir -p runs
 	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
 	  run() { echo "== $$*"; time "$$@" || status=1; }; \
