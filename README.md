@@ -37,6 +37,18 @@ beside its device): preg, bgcore, bgamp, bgstart, bias, divider, comp, uvdet,
 delay, schmitt, outdrv; `ip/bandgap.spice` and `ip/estrix.spice` are the
 levels above (ports of the top: VDD VSS RESET_N).
 
+The bandgap core, bgcore (the npn banks, the core resistors and the core
+amplifier's input pair), is drawn by layout/bgcore.py: the three npn banks
+interleaved in common centroid inside a ring of dummies, R1 and R2 as
+interleaved units of one row with dummies at both ends, and the input pair as
+a cross-quad in its own n-well. Every bench simulates its extraction
+(capacitance only); the other blocks are simulated as schematics, with the
+junction areas and wire loads that signoff estimates.
+signoff/bgcore.toml signs the drawn core off alone (DRC, LVS and the row
+core_ptat_gain).
+
+![bgcore layout](doc/plots/bgcore-layout.png)
+
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), simulated
@@ -98,11 +110,13 @@ ramp to 0 V), with a plot in build/signoff/cycle/cycle.png:
     make cycle
 
 `make plot-cycle` runs the same and redraws the committed doc/plots/cycle.png.
-`make plot-layout` draws the bandgap core's layout, build/gds/bgcore.gds, into
-the committed doc/plots/bgcore-layout.png.
+`make layout` writes the bandgap core's GDS, build/gds/bgcore.gds, after
+checking that the matched banks share their centroids; `make plot-layout`
+draws it into the committed doc/plots/bgcore-layout.png.
 
 The tests, as CI runs them (unit tests of the project's own measurement code,
-then `signoff run` on every configuration in signoff/, then the pending list):
+the layout, then `signoff run` on every configuration in signoff/, then the
+pending list):
 
     make test
 
@@ -112,7 +126,8 @@ Long sweeps are make targets recorded in runs/ (see the Makefile).
 
 ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with pytest and
 matplotlib (installed by .ci/run), KLayout's Python at $PYTHON_EXE (for the
-layout plot and its test), and `signoff`, the sign-off command of this
+layout, its plot and their tests; .ci/run falls back on python3 with the
+klayout package), and `signoff`, the sign-off command of this
 machine: it runs the benches at the corners of signoff/estrix.limits.toml and
 holds each figure to the specification. Only a last line SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed stands in
@@ -120,10 +135,12 @@ signoff/pending, which CI prints.
 
 ## Layout of the project
 
-`ip/` subcircuits; `benches/` ngspice decks (and benches/events.py, the
-reset-event measurement of the cycle and dip benches); `signoff/` the
-configuration, the locked limits copy and the pending list; `tests/` unit
-tests of the project's own measurement code (`tests/cases/` its inputs);
-`crossings/` the configuration of the crossings run, kept outside signoff/ so
-that CI does not run it; `doc/` design notes, the design review table and plots; `runs/` recorded
-results of long sweeps.
+`ip/` subcircuits; `layout/` the KLayout script of the bandgap core;
+`benches/` ngspice decks (and benches/events.py, the reset-event measurement
+of the cycle and dip benches); `signoff/` the configurations (estrix.toml for
+the whole circuit, bgcore.toml for the drawn core), the locked limits copy and
+the pending list; `tests/` unit tests of the project's own measurement code
+(`tests/cases/` its inputs, `tests/faults/` the planted faults); `crossings/`
+the configuration of the crossings run, kept outside signoff/ so that CI does
+not run it; `doc/` design notes, the design review table and plots; `runs/`
+recorded results of long sweeps.
