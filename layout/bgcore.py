@@ -1,9 +1,4 @@
-"""Layout of the Estrix bandgap core (ip/bgcore.spice), run by $PYTHON_EXE.
-
-Places the kit's npn13G2, rppd, pmosHV, ntap1 and ptap1 PCells and draws the
-wiring. Usage: bgcore.py OUT.gds. Prints each bank's centroid and exits
-non-zero when a matched pair's centroids differ by more than one grid step.
-"""
+"""Layout of the Estrix bandgap core, ip/bgcore.spice: bgcore.py OUT.gds"""
 import os
 import sys
 
@@ -20,7 +15,7 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2)}
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
-CONT, GATPOLY, NWELL, THICKOX = (6, 0), (5, 0), (31, 0), (44, 0)
+CONT, GATPOLY, NWELL = (6, 0), (5, 0), (31, 0)
 EMITTER, POLYRES = (33, 0), (128, 0)
 
 # npn array
@@ -65,8 +60,7 @@ class Drawing:
     def pcell(self, name, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cells:
-            # IHP PCells are created one at a time; a second variant made
-            # before the first is used can come out broken
+            # one cell a variant, each created on its own and reused
             cell = self.layout.create_cell(name, "SG13_dev", params)
             if cell is None:
                 sys.exit(f"bgcore.py: PCell {name} {params} not created")
@@ -121,7 +115,7 @@ class Drawing:
 
 # ---------------------------------------------------------------------------
 def npn_array(d, x0, y0):
-    """Q1, Q2, Q3 and their dummy ring. Returns the bus x positions."""
+    """Q1, Q2, Q3 and their dummy ring; returns the buses' x and the top row's y."""
     bus = {"vss": x0 - 2.5, "ca": x0 - 4.1, "q2": x0 - 5.7, "q3": x0 - 7.3}
     rows = len(TRIPLET_COLUMN) + 2
     slots_x = [x0 + EDGE_SLOT + s * SLOT for s in range(8)]
@@ -185,7 +179,7 @@ def npn_array(d, x0, y0):
 
 
 # ---------------------------------------------------------------------------
-def resistor_row(d, x0, y_bottom, bus, channel):
+def resistor_row(d, x0, y_bottom, channel):
     """R1 and R2 as 41 equal rppd units in one row, two dummies at each end."""
     slots = list(range(41))
     r1 = [s for s in slots if s in R1_SLOTS]
@@ -322,21 +316,19 @@ def main():
     y_res = -8.0 - SEGMENT_LENGTH - 6.0
     channel = {"q3": y_res + SEGMENT_LENGTH + 5.0, "q2": y_res - 5.0, "cb": y_res - 6.5,
                "vru": y_res - 8.0, "ca": y_res - 9.5, "vss": y_res - 11.0}
-    terminals, res_right = resistor_row(d, 0.0, y_res, bus, channel)
+    terminals, res_right = resistor_row(d, 0.0, y_res, channel)
     gate_bus, track, pair_right = input_pair(d, res_right + 6.0, y_res + 3.5, channel["ca"] - 0.5)
 
     # bank buses down the left side
     low = channel["vss"]
     for net, x in bus.items():
         d.wire(4, [(x, array_top), (x, low)])
-    for net in ("q3", "q2", "vss"):
-        xt, yt = terminals.get(net, (None, None)) if net != "vss" else (None, None)
-        if net == "vss":
-            d.wire(3, [(bus["vss"], low), (res_right + 0.5, low)])
-            d.via(bus["vss"], low, 3, 4)
-            continue
+    for net in ("q3", "q2"):
+        xt, yt = terminals[net]
         d.wire(3, [(bus[net], yt), (xt, yt)])
         d.via(bus[net], yt, 3, 4)
+    d.wire(3, [(bus["vss"], low), (res_right + 0.5, low)])
+    d.via(bus["vss"], low, 3, 4)
 
     # ca from the bank bus to the pair, cb from R1 to the pair
     d.wire(3, [(bus["ca"], channel["ca"]), (gate_bus["ca"], channel["ca"])])
