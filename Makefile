@@ -5,7 +5,8 @@
 #   make plot-layout  the committed layout plot doc/plots/bgcore-layout.png,
 #                     drawn from build/gds/bgcore.gds by KLayout's Python
 #   make layout       the bandgap core's GDS, build/gds/bgcore.gds, from
-#                     layout/bgcore.py (also checks the banks' centroids)
+#                     layout/bgcore.py (also checks the banks' centroids),
+#                     and its extraction for the benches, build/pex/bgcore.spice
 #   make test         everything CI runs: unit tests of the project's own
 #                     measurement code, the layout, then `signoff run` on
 #                     every configuration in signoff/, then the pending list
@@ -50,11 +51,17 @@ pending:
 
 test: unit layout signoff pending
 
-layout: build/gds/bgcore.gds
+layout: build/gds/bgcore.gds build/pex/bgcore.spice
 
 build/gds/bgcore.gds: layout/bgcore.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set KLAYOUT_PYTHON or PYTHON_EXE to KLayout's Python"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/bgcore.py $@
+
+# the netlist the benches simulate: Magic's extraction, selft=0 restored
+build/pex/bgcore.spice: build/gds/bgcore.gds layout/restore_selft.py
+	signoff extract layout/magic.toml bgcore
+	@mkdir -p $(@D)
+	$(PYTHON) layout/restore_selft.py build/extracted/bgcore.spice $@
 
 cycle: layout
 	signoff sim signoff/estrix.toml cycle --corner typical --samples 0 --out $(CYCLE_OUT)

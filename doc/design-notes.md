@@ -325,25 +325,37 @@ over the three corners.
   on each side of the channel's centre, close to its own devices, and the
   two tracks of a net are joined on Metal3 past the quad, so no riser
   crosses the centre.
-- **The extracted npn13G2 units come without selft=0.** Magic's netlist
-  gives each unit its Nx only, so the kit's default self-heating node is
-  simulated in the core (the other blocks keep selft=0). No run stopped for
-  it in the trip and PSRR benches, and the figures below moved by less than
-  0.1 mV; it stays as extracted.
+- **The extracted npn13G2 units came without selft=0.** Magic's netlist
+  gives each unit its Nx only, so the kit's self-heating node came back in
+  all 114 units of the core (96 and 18 dummies). The trip and PSRR benches
+  did not notice, but the first fresh-clone CI run on that netlist (commit
+  f7578fa) failed: the ripple run at slow_cold, 100 kHz, 125 C stopped with
+  "out of range for ^" in a model expression, the cycle run at slow_cold and
+  the between run at slow_cold, 30 us, 2.90 V stopped with "timestep too
+  small" in an extracted core unit, release_under_ripple read 266.8 us at
+  slow_cold on 3.135 V (limit 200 us, 77-168 us on the schematic), and CI
+  took 152.8 CPU-minutes. Fix: layout/restore_selft.py writes Magic's
+  netlist again with the schematic's selft=0 on each unit, and both
+  configurations sign off that file (`extracted`); a unit heats by
+  millikelvin at these currents. With it, the ripple, cycle, between and
+  ripup benches at slow_cold give the schematic's figures (release under
+  ripple 166.8-167.8 us).
 
 The extracted core (capacitance only, 1.43 pF of wiring) against the
 schematic, from `signoff sim signoff/estrix.toml trip` and `psrr` at the
-three corners, each run once with bgcore's layout key and once without:
+three corners, each run once with bgcore's extraction (selft=0 restored) and
+once with its schematic:
 
 | figure | schematic | extracted core |
 |---|---|---|
 | falling trip, typical, -40/27/125 C | 2.8516 / 2.8535 / 2.8536 V | 2.8516 / 2.8535 / 2.8536 V |
 | falling trip, slow_cold, -40/27/125 C | 2.8628 / 2.8682 / 2.8738 V | 2.8628 / 2.8682 / 2.8738 V |
 | falling trip, fast_hot, -40/27/125 C | 2.8449 / 2.8447 / 2.8415 V | 2.8449 / 2.8447 / 2.8415 V |
-| hysteresis, all corners | 103.64-108.80 mV | 103.64-108.77 mV |
+| hysteresis, all corners | 103.64-108.80 mV | 103.64-108.80 mV |
 | reference PSRR at 100 kHz | 59.485-60.166 dB | 59.483-60.164 dB |
 
-No trip moved by 2 mV; the largest shift printed is 0.02 mV (slow_cold,
-125 C). The trip is read on a 0.5 V/ms sweep, where the wiring capacitance
-of the core, all on low-impedance nodes, carries no current that matters,
-and the layout keeps the schematic's devices unit for unit.
+No trip moved by 2 mV: the worst, slow_cold at 125 C, reads 2.87378 V on
+both, and every other trip agrees to the 0.1 mV that the bench prints. The
+trip is read on a 0.5 V/ms sweep, where the wiring capacitance of the core,
+all on low-impedance nodes, carries no current that matters, and the layout
+keeps the schematic's devices unit for unit.
