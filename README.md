@@ -51,38 +51,42 @@ core_ptat_gain).
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated
-in ngspice 45 by `signoff run signoff/estrix.toml` in the CI run of
-2026-12-22 on a fresh clone of commit d9094b6, at the three corners of the
-locked limits (typical: tt, 3.3 V, 27 C; slow_cold: ss, wcs passives and npn,
+The figures below were simulated in ngspice 45 by `signoff run
+signoff/estrix.toml` in the CI run of 2026-12-22 on a fresh clone of commit
+dde3b27. The bandgap core is simulated from its extracted layout
+(capacitance only, with the schematic's selft=0 restored) and every other
+block from its schematic. The runs cover the three corners of the locked
+limits (typical: tt, 3.3 V, 27 C; slow_cold: ss, wcs passives and npn,
 3.135 V, -40 C; fast_hot: ff, bcs, 3.6 V, 125 C), with the temperatures,
 ramps and samples that each row sets; the range is over all of those runs.
-Its table is recorded in runs/signoff-table.md.
+Its table is recorded in runs/signoff-table.md. `signoff run
+signoff/bgcore.toml` in the same run passed DRC, LVS and core_ptat_gain on
+the drawn core alone (SIGNOFF PASS).
 
-| row (specification) | limit | result, schematic | state |
+| row (specification) | limit | result, core extracted | state |
 |---|---|---|---|
 | falling trip, 3 corners x 3 temperatures | 2.765-2.935 V | 2.842-2.874 V | met |
-| falling trip, 30 mismatch samples at typical | 2.765-2.935 V | 2.836-2.888 V | met |
+| falling trip, 30 mismatch samples at typical | 2.765-2.935 V | 2.822-2.883 V | met |
 | hysteresis | 50-150 mV | 104-109 mV | met |
 | RESET_N held from a 1.2 V rail, 10 us and 500 us ramps | <= 0.3 V | <= 0.019 V | met |
 | release after the rising trip | 30-200 us | 45-176 us | met |
 | lowest RESET_N under 300 mV square ripple, 100 kHz and 1 MHz | >= 2.31 V | >= 3.17 V | met |
-| assertion after a 1 us step from 3.3 V to 2.6 V | <= 5 us | 1.74-1.97 us | met |
+| assertion after a 1 us step from 3.3 V to 2.6 V | <= 5 us | 1.67-1.97 us | met |
 | quiescent current at 3.3 V, typical | <= 30 uA | 16.5 uA | met |
 | power cycle, six events (typical; every corner) | 6 | 6; 6 | met |
 | pre-regulator loop: phase, gain margin | >= 45 deg, >= 10 dB | 62-79 deg, 54-59 dB | met |
-| core amplifier loop: phase, gain margin | >= 45 deg, >= 10 dB | 70.6-71.4 deg, 18.5-19.1 dB | met |
+| core amplifier loop: phase, gain margin | >= 45 deg, >= 10 dB | 70.3-71.2 deg, 18.1-18.6 dB | met |
 | bandgap started at release, both ramps | <= 1% | <= 0.19% | met |
 | model against transistors | <= 10 mV | model not built yet | pending |
-| reference PSRR at 100 kHz (stretch; extracted core) | >= 45 dB | 59-60 dB (schematic) | printed |
+| reference PSRR at 100 kHz (stretch; extracted core) | >= 45 dB | 59.5-60.2 dB | printed |
 | 3-sigma trip spread, 1000 model samples (stretch) | <= 2% | model not built yet | pending |
 
 The project's own rows (signoff/estrix.toml), from the same run:
 
-| row | limit | result, schematic |
+| row | limit | result, core extracted |
 |---|---|---|
-| falling trip, 30 mismatch samples at slow_cold and at fast_hot | 2.765-2.935 V | 2.822-2.894 V |
-| release after dips of 0.4 to 3 us that asserted reset | 30-200 us | 47-107 us |
+| falling trip, 30 mismatch samples at slow_cold and at fast_hot | 2.765-2.935 V | 2.803-2.889 V |
+| release after dips of 0.4 to 3 us that asserted reset | 30-200 us | 48-107 us |
 | RESET_N on rails ramped in 1-30 us to 2.90 and 2.93 V and held | <= 0.3 V | <= 0.021 V |
 | release under 100 kHz ripple from power-up; RESET_N after it | 30-200 us; >= 2.31 V | 77-168 us; >= 3.00 V |
 | release when the rail sags to 2.92 V in the delay; RESET_N after it | 30-200 us; >= 2.31 V | 77-161 us; 2.91 V |
@@ -92,8 +96,9 @@ The project's own rows (signoff/estrix.toml), from the same run:
 | detector Q2: Vcb where DOK rises; Vce at the rail | ±0.1 V; <= 1.5 V | -3.6 to -1.6 mV; 0.38-0.66 V |
 | hysteresis switch Ron, share of Rh | <= 2% | 0.58-1.16% |
 | core loop gain over the side loop through VREG | >= 20 dB | 52-56 dB |
-| core loop step: overshoot; settling to 2% | <= 5%; <= 60 us | 0.007%; 26-37 us |
+| core loop step: overshoot; settling to 2% | <= 5%; <= 60 us | 0.005%; 26-37 us |
 | VREF overshoot after a brown-out to 1.5 V; release; RESET_N after | <= 5%; 30-200 us; >= 2.31 V | 2.0-3.9%; 85-162 us; >= 3.12 V |
+| PTAT gain of the drawn core's banks and resistors (signoff/bgcore.toml) | -0.25 to +0.45% | -0.02 to +0.27% |
 
 The bandgap alone, 30 mismatch samples at typical (`make mismatch-bandgap`,
 runs/mismatch-bandgap.log, schematic): sigma(VREF) = 4.1 mV, 0.40%. The

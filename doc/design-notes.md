@@ -359,3 +359,13 @@ both, and every other trip agrees to the 0.1 mV that the bench prints. The
 trip is read on a 0.5 V/ms sweep, where the wiring capacitance of the core,
 all on low-impedance nodes, carries no current that matters, and the layout
 keeps the schematic's devices unit for unit.
+
+The mismatch rows moved further, because the extracted netlist draws its
+fixed-seed samples over other instance names and counts (the pair in four
+halves, the dummies), so each sample is a different draw. In the CI run of
+dde3b27 the 30 samples at typical gave 2.822-2.883 V (sigma 12.9 mV), at
+slow_cold 2.835-2.889 V (11.8 mV) and at fast_hot 2.803-2.875 V (14.6 mV),
+against 2.828-2.886 V (12.6 mV), 2.839-2.892 V (11.4 mV) and 2.814-2.878 V
+(14.3 mV) on the schematic (runs/trip-mismatch.log, an earlier circuit with
+the same core). The sigmas agree within 0.4 mV; the extremes moved by up to
+11 mV with the draws, and every sample stays inside 2.765-2.935 V.
