@@ -300,6 +300,15 @@ names the bench it came from. The newest entries are at the end of each part.
   single-unit slip of Q1, Q2, Q3, R1 or R2 at one corner or more (modified
   copies of the cell, the same bench).
 
+- **The cycle bench stopped at two crossings on the ramp to 0 V.** With the
+  extracted core (selft=0 restored), the cycle runs at ff, -40 C and at ff
+  with wcs passives stopped with "timestep too small" at 2.24 ms, in an
+  uvdet npn and in a core npn (crossings, commit dde3b27). Tried on copies
+  of both runs: trtol 1 (both converge, about 50% more time) and 1 fF on
+  every node (both converge, about 9% more time). Fix: `.option
+  cshunt=1e-15` in the cycle bench, as in the trip and ripple benches; the
+  rerun of the crossings (eafec6f) converges in every run.
+
 ## Bandgap core layout
 
 The core (ip/bgcore.spice) is drawn by layout/bgcore.py from the kit's
