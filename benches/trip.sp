@@ -5,6 +5,7 @@ Estrix trip bench: falling trip and hysteresis on a slow rail sweep
 .param vtop = 2.96
 .param rate = 500
 .param tsw = {350u + (vdd - vtop)/5000}
+.param rise = 1
 
 * rail: up in 20 us, held until released, down at 5 V/ms to just above the
 * trip window, then swept at 0.5 V/ms; the sweep turns 40 us after RESET_N
@@ -24,9 +25,10 @@ bsweep_i 0 sweep i = 1n*rate*tanh(20*(v(turn) - 1))*u(time - tsw)
 cturn turn 0 1n
 bturn_i 0 turn i = 1n*2.5e4*0.5*(1 + tanh((0.3 - v(rst))/0.02))*u(time - tsw)
 
-* end of run: 10 us after COK is high again past the turn
+* end of run: 10 us after COK is high again past the turn, or with rise = 0
+* (falling trip only) 20 us after RESET_N asserts
 cdone done 0 1n
-bdone_i 0 done i = 1n*1e5*u(v(turn) - 1.5)*0.5*(1 + tanh((v(xdut.cok) - 1.4)/0.05))
+bdone_i 0 done i = 1n*1e5*(rise*u(v(turn) - 1.5)*0.5*(1 + tanh((v(xdut.cok) - 1.4)/0.05)) + (1 - rise)*u(v(turn) - 0.25))
 
 * step pacer, off the circuit: a sine of fpace across 1 pF while a
 * comparator of the circuit is deciding, so that those edges are taken in
@@ -45,31 +47,37 @@ cpace pace 0 1p
 .func mid(y) = 0.25*(1 + tanh((y - 0.05)/5m))*(1 + tanh((v(vdd) - 0.05 - y)/5m))
 
 vp_tsw p_tsw 0 {tsw}
+vp_rise p_rise 0 {rise}
 
 * 1 fF from every node to ground, less than any drawn node carries: without
 * it a few runs in a hundred stop at a comparator's decision even when paced
 .option cshunt=1e-15
-.save v(vdd) v(rst) v(xdut.cok) v(xdut.dok) v(turn) v(done) v(p_tsw)
+.save v(vdd) v(rst) v(xdut.cok) v(xdut.dok) v(turn) v(done) v(p_tsw) v(p_rise)
 .tran 0.5u 3.5m 0 1u
 
 .control
 stop when v(done) > 1
 run
 let tsw = v(p_tsw)[0]
+let full = v(p_rise)[0]
 meas tran t_fall when v(rst)=0.3 fall=1 td=$&tsw
 meas tran fall_v find v(vdd) at=$&t_fall
 meas tran t_cokf when v(xdut.cok)=1.4 fall=1 td=$&tsw
 meas tran v_cok_fall find v(vdd) at=$&t_cokf
-meas tran t_turn when v(turn)=1 rise=1
-meas tran t_rise when v(xdut.cok)=1.4 rise=1 td=$&t_turn
-meas tran rise_v find v(vdd) at=$&t_rise
-meas tran dok_min min v(xdut.dok) from=$&tsw to=$&t_rise
-let hyst_mv = (rise_v - fall_v)*1000
-let dok_fell = dok_min lt 1.0
 echo "fall_v = $&fall_v"
-echo "rise_v = $&rise_v"
-echo "hyst_mv = $&hyst_mv"
 echo "v_cok_fall = $&v_cok_fall"
+if full
+  meas tran t_turn when v(turn)=1 rise=1
+  meas tran t_rise when v(xdut.cok)=1.4 rise=1 td=$&t_turn
+  meas tran rise_v find v(vdd) at=$&t_rise
+  meas tran dok_min min v(xdut.dok) from=$&tsw to=$&t_rise
+  let hyst_mv = (rise_v - fall_v)*1000
+  echo "rise_v = $&rise_v"
+  echo "hyst_mv = $&hyst_mv"
+else
+  meas tran dok_min min v(xdut.dok) from=$&tsw
+end
+let dok_fell = dok_min lt 1.0
 echo "dok_fell = $&dok_fell"
 if dok_fell
   meas tran t_dokf when v(xdut.dok)=1.4 fall=1 td=$&tsw

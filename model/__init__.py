@@ -1,0 +1,1 @@
+"""Estrix model of errors and noise: trip, spread and false trips under ripple."""
