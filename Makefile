@@ -16,6 +16,13 @@
 #                           corners
 #   make crossings          each block's shortest bench, the ramp and the cycle
 #                           bench at the crossings of crossings/estrix-crossings.toml
+#   make trip-mismatch      trip bench, 30 mismatch samples at the three corners
+#                           (falling trip only); per-sample trips in
+#                           runs/trip-samples.csv
+#   make model-sweep        the model bench at the three corners (its parameters
+#                           kept as runs/model-CORNER.json), then 10,000 model
+#                           samples a corner and the false-trip chance over
+#                           ripple amplitude and frequency
 # JOBS (default 2) is the number of ngspice runs at once.
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
@@ -35,7 +42,7 @@ CROSSING_BENCHES := bandgap stab_preg stab_core divider comp uvdet delay outdrv 
 JOBS ?= 2
 TIMEFORMAT := cpu %U s user %S s sys, %R s wall
 
-.PHONY: all test unit layout signoff pending cycle plot-cycle mismatch-bandgap ramp-sweep crossings clean plot-layout
+.PHONY: all test unit layout signoff pending cycle plot-cycle mismatch-bandgap ramp-sweep crossings clean plot-layout trip-mismatch model-sweep
 
 all: test
 
@@ -96,6 +103,28 @@ crossings: layout
 	  done; \
 	  run signoff sim $(CROSSINGS) ramp --corner ff_hot_low --at tramp=10u,500u --at vdd=3.135 --samples 0 --out build/crossings/ramp-low-rail -j $(JOBS); \
 	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/crossings.log
+
+trip-mismatch: layout
+	@mkdir -p runs
+	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
+	  for corner in $(SWEEP_CORNERS); do \
+	    cmd="signoff sim signoff/estrix.toml trip --corner $$corner --samples 30 --at rise=0 --out build/trip-mismatch/$$corner -j $(JOBS)"; \
+	    echo "== $$cmd"; time $$cmd || status=1; \
+	  done; \
+	  $(PYTHON) -m model.sweep samples runs/trip-samples.csv build/trip-mismatch || status=1; \
+	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/trip-mismatch.log
+
+# runs/trip-samples.csv (make trip-mismatch) is set beside the model, where present
+model-sweep: layout
+	@mkdir -p runs
+	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
+	  for corner in $(SWEEP_CORNERS); do \
+	    cmd="signoff sim signoff/estrix.toml model --corner $$corner --samples 0 --out build/model-sweep/$$corner"; \
+	    echo "== $$cmd"; time $$cmd && cp build/model-sweep/$$corner/spec/model/$$corner/model.json runs/model-$$corner.json || status=1; \
+	  done; \
+	  echo "== $(PYTHON) -m model.sweep report"; \
+	  time $(PYTHON) -m model.sweep report $$(ls runs/trip-samples.csv 2>/dev/null) $(foreach c,$(SWEEP_CORNERS),runs/model-$(c).json) || status=1; \
+	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/model-sweep.log
 
 clean:
 	rm -rf build
