@@ -17,7 +17,7 @@ xm1 d1 inp cs cs sg13_hv_pmos w=40u l=10u ng=4  ; 400 um2: 0.23 mV sigma; W/L 4,
 xm2 x  inn cs cs sg13_hv_pmos w=40u l=10u ng=4  ; matched to xm1
 
 * mirror load
-xmn1 d1 d1 vss vss sg13_hv_nmos w=2u l=6u       ; 12 um2: 0.7 mV at the input, light load on x
+xmn1 d1 d1 vss vss sg13_hv_nmos w=2u l=6u       ; 12 um2: 1.5 mV sigma at the input (model bench), light load on x
 xmn2 x  d1 vss vss sg13_hv_nmos w=2u l=6u
 
 * second stage

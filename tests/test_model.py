@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from model import bench, noise, ripple, spice, trip
+from model import bench, noise, ripple, spice, sweep, trip
 
 
 # trip equations
@@ -241,3 +241,37 @@ def test_evaluate_known_trip_and_error_in_both_directions():
     assert above["hyst_mv"] == pytest.approx((1.040 / 0.3516 - 1.040 / 0.364) * 1000, abs=1e-6)
     assert above["noise_uv"] == pytest.approx(math.sqrt(2) * 1e-7 * math.sqrt(1.25e6 - 1) * 1e6, rel=2e-3)
     assert above["false_trip_100k"] == 0.0
+
+
+# long sweeps
+
+def write_run(root, name, text):
+    folder = root / "spec" / "trip" / name
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_collect_reads_each_sample_once(tmp_path):
+    write_run(tmp_path, "slow_cold_rise_0.0_sample_2", "fall_v              =  2.8700e+00\nfall_v = 2.87\n")
+    write_run(tmp_path, "typical_sample_1", "fall_v = 2.85\n")
+    write_run(tmp_path, "typical_temp_27", "fall_v = 2.80\n")
+    assert sweep.collect([tmp_path]) == [("slow_cold", 2, 2.87), ("typical", 1, 2.85)]
+
+
+def test_collect_fails_on_missing_or_garbled_figure(tmp_path):
+    write_run(tmp_path, "typical_sample_1", "fall_v = \n")
+    with pytest.raises(ValueError):
+        sweep.collect([tmp_path])
+    with pytest.raises(ValueError):
+        sweep.collect([tmp_path / "nothing"])
+
+
+def test_read_samples_checks_columns(tmp_path):
+    good = tmp_path / "good.csv"
+    good.write_text("corner,sample,fall_v\ntypical,1,2.85\ntypical,2,2.86\nfast_hot,1,2.84\n")
+    found = sweep.read_samples(good)
+    assert list(found["typical"]) == [2.85, 2.86] and list(found["fast_hot"]) == [2.84]
+    bad = tmp_path / "bad.csv"
+    bad.write_text("corner,fall_v\ntypical,2.85\n")
+    with pytest.raises(ValueError):
+        sweep.read_samples(bad)

@@ -375,6 +375,57 @@ halves, the dummies), so each sample is a different draw. In the CI run of
 dde3b27 the 30 samples at typical gave 2.822-2.883 V (sigma 12.9 mV), at
 slow_cold 2.835-2.889 V (11.8 mV) and at fast_hot 2.803-2.875 V (14.6 mV),
 against 2.828-2.886 V (12.6 mV), 2.839-2.892 V (11.4 mV) and 2.814-2.878 V
-(14.3 mV) on the schematic (runs/trip-mismatch.log, an earlier circuit with
-the same core). The sigmas agree within 0.4 mV; the extremes moved by up to
+(14.3 mV) on the schematic (runs/trip-mismatch.log as committed in e49ec6c,
+an earlier circuit with the same core). The sigmas agree within 0.4 mV; the extremes moved by up to
 11 mV with the draws, and every sample stays inside 2.765-2.935 V.
+
+## Model of errors and noise
+
+The model (model/) takes the falling trip as VTRIP = (VREF + Vos)/k_f and
+the rising trip with k_r, and its parameters from block simulations that the
+command bench `model` runs at each corner on the same netlists as the other
+benches (bandgap core extracted). The bandgap deck gives VREF at a 2.85 V
+rail, VREF over temperature, the rail-to-VREF transfer and the VREF noise;
+the divider gives k_f, k_r, VTAP's filter and its noise, loaded by the
+comparator; the comparator deck gives its static thresholds, its threshold
+on the trip bench's 0.5 V/ms ramp and its input-referred noise; the delay
+deck gives the deglitch time. The mismatch sigmas come from sample runs of
+the blocks with the kit's mismatch sections: 16 bandgap-and-divider runs
+(seeds 1-16) and 30 comparators in one deck. The bench then runs the trip
+bench at the corner (falling trip only) and prints the difference.
+
+- **The first model was 4 mV high at typical.** (1.04001 V + 0 mV)/0.363961
+  gives 2.8575 V against 2.8535 V on the trip bench. At COK's fall in the
+  trip run the comparator's input was 1.36 mV below VREF: on a 0.18 mV/us
+  ramp at VTAP the comparator needs that overdrive to decide, although its
+  static threshold is within 10 uV of VREF. VREF and VTAP each read about
+  0.27 mV low during the sweep, and those cancel. Fix: the model takes the
+  comparator's threshold from a ramp at the trip bench's rate (-1.1 mV at
+  typical) and subtracts the rail's fall during the deglitch (0.2 mV). It
+  now agrees within 0.53-0.75 mV at the three corners.
+- **The comparator's offset is three times its estimate.** Thirty
+  comparators with the kit's mismatch give sigma 2.0 mV at the input at
+  every corner (the comp bench with 12 samples gives 2.07 mV). With the
+  mismatch of one pair of devices at a time the NMOS mirror xmn1/xmn2 (2u/6u)
+  gives 1.5 mV and the input pair 0.31 mV: the mirror's gm is not small
+  beside the pair's, which runs in moderate inversion. The comment in
+  ip/comp.spice gave 0.7 mV and now gives the model's figure. The offset's
+  3 sigma, 6.1 mV or 0.6% of VREF, is over the architecture's 0.4% budget,
+  and adds 5.6 mV sigma at the rail to the 12-14 mV from VREF. Every trip row
+  still holds; a mirror of 8u/24u would take it under 0.4 mV and is not
+  made yet.
+- **The trip bench from an operating point.** Starting the trip bench from
+  the operating point at the corner's rail instead of a power-up ramp halves
+  its run. In 99 runs (30 samples and three temperatures at each corner)
+  three failed: at fast_hot sample 5 the operating point did not converge,
+  and at slow_cold sample 23 and at typical, -40 C ngspice's transient
+  operating point came to rest with VREF at 0.79 V and 0.81 V on a full rail,
+  the half-started state of the crossings (signoff/pending,
+  crossing-ff_cold-slow-ramp). Nodesets cured two of the three, and larger
+  gmin and source stepping counts none. The power-up stays. The corner
+  mismatch row runs the bench with rise = 0 instead, which ends the run
+  20 us after RESET_N asserts and saves 18% of each of its 60 runs.
+- **The false-trip waveform was too deep.** The first filtered square wave
+  started each half from twice the filter's swing instead of from the other
+  extreme, which deepened VTAP's low level at 10 MHz by six times. A unit
+  test with the known peak-to-peak value, vpp·tanh(T/4tau), caught it.
