@@ -53,6 +53,15 @@ meas tran vref_rel find v(xdut.vref) at=$&t_rel
 meas tran vdd_rel find v(vdd) at=$&t_rel
 let vref_err_pct = abs(vref_rel - vref_end)/vref_end*100
 
+* below 1.2 V, where the output is not specified: its highest level, and the
+* rail from which it stays under 0.3 V
+meas tran rst_low_max_v max v(rst) from=0 to=$&t_1v2
+if rst_low_max_v gt 0.3
+  meas tran t_held when v(rst)=0.3 fall=last to=$&t_1v2
+  meas tran v_held find v(vdd) at=$&t_held
+  echo "v_held = $&v_held"
+end
+
 * releases over the whole run
 let npts = length(time)
 let high = rel gt 0
@@ -60,6 +69,7 @@ let rises = (high[1,npts-1] gt high[0,npts-2]) * (time[1,npts-1] gt t_1v2)
 let n_release = floor(mean(rises)*(npts - 1) + 0.5)
 
 echo "rst_at_1v2 = $&rst_at_1v2"
+echo "rst_low_max_v = $&rst_low_max_v"
 echo "v_rise = $&v_rise"
 echo "hold_max_v = $&hold_max_v"
 echo "rst_after_min_v = $&rst_after_min_v"

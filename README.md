@@ -100,6 +100,26 @@ The project's own rows (signoff/estrix.toml), from the same run:
 | VREF overshoot after a brown-out to 1.5 V; release; RESET_N after | <= 5%; 30-200 us; >= 2.31 V | 2.0-3.9%; 85-162 us; >= 3.12 V |
 | PTAT gain of the drawn core's banks and resistors (signoff/bgcore.toml) | -0.25 to +0.45% | -0.02 to +0.27% |
 
+## Model of errors and noise
+
+`model/` holds a Python model that reads like its equations: the falling trip
+VTRIP = (VREF + Vos)/k_f, the rising trip with k_r, the spread of the trip
+from the mismatch of VREF, of the comparator's offset and of the divider's
+ratio, the noise at the comparator's input integrated from .noise over the
+band that the deglitch lets through, and from those the chance that a part
+resets falsely under square ripple on its rail. Its command bench `model`
+(model/bench.py, the decks benches/model_*.sp) takes every parameter from
+block simulations at the corner, on the same netlists as the other benches,
+then runs the trip bench at the corner and prints the model's error against
+the transistors (row model_agreement) and the 3-sigma spread of 1000 model
+samples (row trip_spread_model). The project's rows trip_window_model_high
+and _low hold the model's mean ± 3 sigma inside the trip window at every
+corner. `make model-sweep` records the long sweeps in runs/model-sweep.log:
+10,000 samples a corner and the false-trip chance over 100-500 mVpp and
+10 kHz-10 MHz, beside the transistors' 30-sample runs of `make
+trip-mismatch` (runs/trip-mismatch.log, runs/trip-samples.csv). The design
+notes give its derivation and what it found; doc/datasheet.md quotes it.
+
 The bandgap alone, 30 mismatch samples at typical (`make mismatch-bandgap`,
 runs/mismatch-bandgap.log, schematic): sigma(VREF) = 4.1 mV, 0.40%. The
 ramp-rate sweep (`make ramp-sweep`, runs/ramp-sweep.log) and the crossings
@@ -125,7 +145,10 @@ pending list):
 
     make test
 
-Long sweeps are make targets recorded in runs/ (see the Makefile).
+Long sweeps are make targets recorded in runs/ (see the Makefile): the model's
+(`make model-sweep`), the transistor mismatch runs (`make trip-mismatch`),
+the ramp-rate sweep and the crossings, and the runs behind the datasheet's
+curves, which `make plot-datasheet` draws into doc/plots/.
 
 ## Tools needed
 
@@ -142,10 +165,11 @@ signoff/pending, which CI prints.
 
 `ip/` subcircuits; `layout/` the KLayout script of the bandgap core;
 `benches/` ngspice decks (and benches/events.py, the reset-event measurement
-of the cycle and dip benches); `signoff/` the configurations (estrix.toml for
+of the cycle and dip benches); `model/` the model of errors and noise and its
+command bench; `signoff/` the configurations (estrix.toml for
 the whole circuit, bgcore.toml for the drawn core), the locked limits copy and
 the pending list; `tests/` unit tests of the project's own measurement code
 (`tests/cases/` its inputs, `tests/faults/` the planted faults); `crossings/`
 the configuration of the crossings run, kept outside signoff/ so that CI does
-not run it; `doc/` design notes, the design review table and plots; `runs/`
+not run it; `doc/` the datasheet, design notes, the design review table and plots; `runs/`
 recorded results of long sweeps.
