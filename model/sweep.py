@@ -23,6 +23,7 @@ SEED = 1
 AMPLITUDES = [0.1, 0.2, 0.3, 0.4, 0.5]
 FREQUENCIES = [1e4, 1e5, 1e6, 1e7]
 WINDOW = (2.765, 2.935)
+LOWEST_SUPPLY = 3.135
 RUN = re.compile(r"^(?P<corner>[a-z_]+?)(?:_rise_[0-9.]+)?_sample_(?P<sample>\d+)$")
 FALL = re.compile(r"^fall_v = (\S+)\s*$", re.M)
 
@@ -50,13 +51,13 @@ def noise_rail(p):
     return noise.total(*parts) / p["k_f"]
 
 
-def false_trip_table(p, samples):
+def false_trip_table(p, samples, vmean):
     sigma = noise_rail(p)
     table = {}
     for vpp in AMPLITUDES:
         for freq in FREQUENCIES:
             share = float(np.interp(np.log(freq), np.log(p["ac_freq"]), p["ref_share"]))
-            table[(vpp, freq)] = ripple.chance(samples, p["vdd"], vpp, freq, p["tau_tap_s"],
+            table[(vpp, freq)] = ripple.chance(samples, vmean, vpp, freq, p["tau_tap_s"],
                                                p["t_dg_us"] * 1e-6, sigma, share / p["k_f"])
     return table
 
@@ -97,14 +98,15 @@ def report(paths, measured=None):
             values = measured[p["corner"]]
             lines.append(f"  transistors, {values.size} mismatch samples: mean {np.mean(values):.5f} V, "
                          f"sigma {trip.sigma(values) * 1e3:.2f} mV, min {values.min():.5f} V, max {values.max():.5f} V")
-        lines += [
-            f"false-trip chance within 1 s of square ripple on {p['vdd']} V, share of parts "
-            f"(noise {noise_rail(p) * 1e6:.0f} uV rms at the rail, deglitch {p['t_dg_us']:.3f} us):",
-            "  Vpp \\ f   " + "".join(f"{f:>10.0e}" for f in FREQUENCIES),
-        ]
-        table = false_trip_table(p, samples)
-        for vpp in AMPLITUDES:
-            lines.append(f"  {vpp * 1000:4.0f} mV   " + "".join(f"{table[(vpp, f)]:>10.2e}" for f in FREQUENCIES))
+        for vmean in sorted({p["vdd"], LOWEST_SUPPLY}, reverse=True):
+            lines += [
+                f"false-trip chance within 1 s of square ripple on {vmean} V, share of parts "
+                f"(noise {noise_rail(p) * 1e6:.0f} uV rms at the rail, deglitch {p['t_dg_us']:.3f} us):",
+                "  Vpp \\ f   " + "".join(f"{f:>10.0e}" for f in FREQUENCIES),
+            ]
+            table = false_trip_table(p, samples, vmean)
+            for vpp in AMPLITUDES:
+                lines.append(f"  {vpp * 1000:4.0f} mV   " + "".join(f"{table[(vpp, f)]:>10.2e}" for f in FREQUENCIES))
     return "\n".join(lines) + "\n"
 
 
