@@ -19,7 +19,8 @@
 #   make trip-mismatch      trip bench, 30 mismatch samples at the three corners
 #                           (falling trip only); per-sample trips in
 #                           runs/trip-samples.csv
-#   make model-sweep        the model bench at the three corners (its parameters
+#   make model-sweep        the model bench at the three corners with 64
+#                           bandgap and 60 comparator samples (its parameters
 #                           kept as runs/model-CORNER.json), then 10,000 model
 #                           samples a corner and the false-trip chance over
 #                           ripple amplitude and frequency
@@ -40,6 +41,9 @@ CROSSINGS := crossings/estrix-crossings.toml
 CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs,sf,fs
 CROSSING_BENCHES := bandgap stab_preg stab_core divider comp uvdet delay outdrv ramp cycle
 JOBS ?= 2
+# block samples behind the model's sigmas in the long sweep (CI: 16 and 30)
+MODEL_BANDGAP_SAMPLES ?= 64
+MODEL_COMPARATOR_SAMPLES ?= 60
 TIMEFORMAT := cpu %U s user %S s sys, %R s wall
 
 .PHONY: all test unit layout signoff pending cycle plot-cycle mismatch-bandgap ramp-sweep crossings clean plot-layout trip-mismatch model-sweep
@@ -120,6 +124,7 @@ model-sweep: layout
 	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
 	  for corner in $(SWEEP_CORNERS); do \
 	    cmd="signoff sim signoff/estrix.toml model --corner $$corner --samples 0 --out build/model-sweep/$$corner"; \
+	    export MODEL_BANDGAP_SAMPLES=$(MODEL_BANDGAP_SAMPLES) MODEL_COMPARATOR_SAMPLES=$(MODEL_COMPARATOR_SAMPLES); \
 	    echo "== $$cmd"; time $$cmd && cp build/model-sweep/$$corner/spec/model/$$corner/model.json runs/model-$$corner.json || status=1; \
 	  done; \
 	  echo "== $(PYTHON) -m model.sweep report"; \

@@ -30,6 +30,18 @@ def deck(name):
     return spice.ROOT / "benches" / f"{name}.sp"
 
 
+def sample_counts():
+    """Block samples for the sigmas: the defaults in CI, more in the long sweep."""
+    counts = []
+    for name, default in (("MODEL_BANDGAP_SAMPLES", BANDGAP_SAMPLES),
+                          ("MODEL_COMPARATOR_SAMPLES", COMPARATOR_SAMPLES)):
+        text = os.environ.get(name, str(default))
+        if not text.isdigit() or int(text) < 3:
+            raise spice.SimulationError(f"{name} must be a whole number of 3 or more, not {text!r}")
+        counts.append(int(text))
+    return counts
+
+
 def trip_rate():
     """The trip bench's sweep rate near the trips (V/s), from its own deck."""
     match = re.search(r"^\.param\s+rate\s*=\s*(\S+)", deck("trip").read_text(), re.M)
@@ -184,7 +196,7 @@ def main():
     p = blocks(c, rate)
     p.update(corner=c["name"], vdd=c["vdd"], temp=c["temp"], rate=rate)
 
-    samples = mismatch(c, p, BANDGAP_SAMPLES, COMPARATOR_SAMPLES)
+    samples = mismatch(c, p, *sample_counts())
     p["mismatch"] = samples
     p["sigma_vref_v"] = trip.sigma(samples["vref_v"])
     p["sigma_vos_v"] = trip.sigma(samples["vos_fall_mv"]) * 1e-3

@@ -275,3 +275,15 @@ def test_read_samples_checks_columns(tmp_path):
     bad.write_text("corner,fall_v\ntypical,2.85\n")
     with pytest.raises(ValueError):
         sweep.read_samples(bad)
+
+
+def test_sample_counts_from_the_environment(monkeypatch):
+    monkeypatch.delenv("MODEL_BANDGAP_SAMPLES", raising=False)
+    monkeypatch.delenv("MODEL_COMPARATOR_SAMPLES", raising=False)
+    assert bench.sample_counts() == [bench.BANDGAP_SAMPLES, bench.COMPARATOR_SAMPLES]
+    monkeypatch.setenv("MODEL_BANDGAP_SAMPLES", "64")
+    assert bench.sample_counts()[0] == 64
+    for bad in ("2", "ten", "-5", ""):
+        monkeypatch.setenv("MODEL_COMPARATOR_SAMPLES", bad)
+        with pytest.raises(spice.SimulationError):
+            bench.sample_counts()
