@@ -4,8 +4,11 @@
                                                      samples and false-trip
                                                      chance over ripple, beside
                                                      the transistor samples
-  python3 -m model.sweep samples OUT.csv DIR...      per-sample falling trips
-                                                     of trip-bench runs
+  python3 -m model.sweep samples OUT.csv DIR... [CORNER:N...]
+                                                     per-sample falling trips of
+                                                     trip-bench runs; with
+                                                     CORNER:N, samples 1 to N of
+                                                     each corner must be there
 """
 
 import csv
@@ -130,13 +133,25 @@ def collect(directories):
     return sorted(rows)
 
 
+def check_complete(rows, expected):
+    """Every corner named holds exactly samples 1 to N."""
+    for corner, count in expected.items():
+        found = sorted(sample for name, sample, _ in rows if name == corner)
+        if found != list(range(1, count + 1)):
+            missing = sorted(set(range(1, count + 1)) - set(found))
+            raise ValueError(f"{corner}: {len(found)} samples, missing {missing or 'none'}, "
+                             f"expected 1 to {count}")
+
+
 def main(argv):
     if len(argv) >= 2 and argv[0] == "report":
         tables = [a for a in argv[1:] if a.endswith(".csv")]
         measured = read_samples(tables[0]) if tables else None
         sys.stdout.write(report([a for a in argv[1:] if not a.endswith(".csv")], measured))
     elif len(argv) >= 3 and argv[0] == "samples":
-        rows = collect(argv[2:])
+        expected = dict(a.split(":") for a in argv[2:] if ":" in a)
+        rows = collect([a for a in argv[2:] if ":" not in a])
+        check_complete(rows, {k: int(v) for k, v in expected.items()})
         with open(argv[1], "w", newline="") as out:
             writer = csv.writer(out)
             writer.writerow(["corner", "sample", "fall_v"])

@@ -287,3 +287,12 @@ def test_sample_counts_from_the_environment(monkeypatch):
         monkeypatch.setenv("MODEL_COMPARATOR_SAMPLES", bad)
         with pytest.raises(spice.SimulationError):
             bench.sample_counts()
+
+
+def test_check_complete_names_missing_samples():
+    rows = [("typical", 1, 2.85), ("typical", 2, 2.86), ("fast_hot", 1, 2.84)]
+    sweep.check_complete(rows, {"typical": 2, "fast_hot": 1})
+    with pytest.raises(ValueError, match="missing \\[2\\]"):
+        sweep.check_complete(rows, {"fast_hot": 2})
+    with pytest.raises(ValueError):
+        sweep.check_complete(rows, {"slow_cold": 1})
