@@ -205,6 +205,7 @@ def main():
     p["trip_tran_v"] = transistor_trip(c)
     out = evaluate(p, c["vdd"])
     p["figures"] = out
+    p["generated_by"] = "model/bench.py at the corner; make model-sweep keeps it as runs/model-CORNER.json"
     (c["dir"] / "model.json").write_text(json.dumps(p, indent=1))
 
     shown = dict(out, trip_tran_v=p["trip_tran_v"], vref_v=p["vref_v"], k_f=p["k_f"],

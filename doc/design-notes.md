@@ -390,9 +390,24 @@ the divider gives k_f, k_r, VTAP's filter and its noise, loaded by the
 comparator; the comparator deck gives its static thresholds, its threshold
 on the trip bench's 0.5 V/ms ramp and its input-referred noise; the delay
 deck gives the deglitch time. The mismatch sigmas come from sample runs of
-the blocks with the kit's mismatch sections: 16 bandgap-and-divider runs
-(seeds 1-16) and 30 comparators in one deck. The bench then runs the trip
-bench at the corner (falling trip only) and prints the difference.
+the blocks with the kit's mismatch sections: in CI 16 bandgap-and-divider
+runs (seeds 1-16) and 30 comparators in one deck, in `make model-sweep` 64
+and 60. The bench then runs the trip bench at the corner (falling trip only)
+and prints the difference.
+
+The spread against the transistors, from runs/model-sweep.log (64 and 60
+block samples, 10,000 model samples) and runs/trip-mismatch.log (the trip
+bench, 30 samples a corner, bandgap core extracted):
+
+| corner | sigma VREF | sigma Vos | sigma k_f | trip sigma, model | trip sigma, transistors |
+|---|---|---|---|---|---|
+| typical | 4.01 mV | 2.05 mV | 364 ppm | 12.5 mV | 12.9 mV |
+| slow_cold | 3.57 mV | 1.94 mV | 364 ppm | 11.3 mV | 11.8 mV |
+| fast_hot | 4.72 mV | 2.09 mV | 364 ppm | 14.4 mV | 14.6 mV |
+
+With 16 bandgap samples, as in CI, the model's sigma came out 8-15% above
+the transistors' in the runs made while building it, which is the sampling
+error of 16 samples.
 
 - **The first model was 4 mV high at typical.** (1.04001 V + 0 mV)/0.363961
   gives 2.8575 V against 2.8535 V on the trip bench. At COK's fall in the
