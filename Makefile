@@ -87,49 +87,55 @@ mismatch-bandgap: layout
 	  signoff sim signoff/estrix.toml bandgap --corner typical --samples 30 --out build/signoff/mm-bandgap $(SIMJ); } \
 	  2>&1 | tee runs/mismatch-bandgap.log
 
-# Every corner runs even when one fails; the target fails at the end if any did.
+# Head and tail of every recorded sweep: the date and the sources, and `run`,
+# which prints a command and its CPU time and keeps going when it fails; the
+# target fails at the end if any run did.
+SWEEP_HEAD = date -u +'run on %Y-%m-%d %H:%M UTC'; \
+  echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; \
+  status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
+  run() { echo "== $$*"; time "$$@"; local code=$$?; [ $$code -eq 0 ] || status=1; return $$code; }
+SWEEP_TAIL = echo "exit status $$status"; exit $$status
+
 ramp-sweep: layout
 	@mkdir -p runs
-	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
+	{ $(SWEEP_HEAD); \
 	  for corner in $(SWEEP_CORNERS); do \
-	    cmd="signoff sim signoff/estrix.toml ramp --corner $$corner --at tramp=$(RAMPS) --at vdd=3.3 --samples 0 --out build/ramp-sweep/$$corner -j $(JOBS)"; \
-	    echo "== $$cmd"; time $$cmd || status=1; \
-	  done; echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/ramp-sweep.log
+	    run signoff sim signoff/estrix.toml ramp --corner $$corner --at tramp=$(RAMPS) --at vdd=3.3 --samples 0 --out build/ramp-sweep/$$corner -j $(JOBS); \
+	  done; $(SWEEP_TAIL); } 2>&1 | tee runs/ramp-sweep.log
 
 # The ramp rows fix a 3.3 V rail, so the ramp bench also runs once on a
 # 3.135 V rail at ff_hot_low, the fast and hot crossing at low supply.
 crossings: layout
 	@mkdir -p runs
-	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
-	  run() { echo "== $$*"; time "$$@" || status=1; }; \
+	{ $(SWEEP_HEAD); \
 	  for bench in $(CROSSING_BENCHES); do \
 	    run signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench -j $(JOBS); \
 	  done; \
 	  run signoff sim $(CROSSINGS) ramp --corner ff_hot_low --at tramp=10u,500u --at vdd=3.135 --samples 0 --out build/crossings/ramp-low-rail -j $(JOBS); \
-	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/crossings.log
+	  $(SWEEP_TAIL); } 2>&1 | tee runs/crossings.log
 
+# The falling-only runs print no hysteresis, so signoff sim reports its row
+# as not measured; the samples' collection is the check here.
 trip-mismatch: layout
 	@mkdir -p runs
-	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
+	{ $(SWEEP_HEAD); \
 	  for corner in $(SWEEP_CORNERS); do \
-	    cmd="signoff sim signoff/estrix.toml trip --corner $$corner --samples 30 --at rise=0 --out build/trip-mismatch/$$corner -j $(JOBS)"; \
-	    echo "== $$cmd"; time $$cmd || echo "signoff sim exit status $$?: the falling-only runs print no hysteresis, so its row is not measured"; \
-	  done; \
-	  $(PYTHON) -m model.sweep samples runs/trip-samples.csv build/trip-mismatch $(SWEEP_CORNERS:%=%:30) || status=1; \
-	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/trip-mismatch.log
+	    run signoff sim signoff/estrix.toml trip --corner $$corner --samples 30 --at rise=0 --out build/trip-mismatch/$$corner -j $(JOBS); \
+	  done; status=0; \
+	  run $(PYTHON) -m model.sweep samples runs/trip-samples.csv build/trip-mismatch $(SWEEP_CORNERS:%=%:30); \
+	  $(SWEEP_TAIL); } 2>&1 | tee runs/trip-mismatch.log
 
 # runs/trip-samples.csv (make trip-mismatch) is set beside the model, where present
 model-sweep: layout
 	@mkdir -p runs
-	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
+	{ $(SWEEP_HEAD); \
+	  export MODEL_BANDGAP_SAMPLES=$(MODEL_BANDGAP_SAMPLES) MODEL_COMPARATOR_SAMPLES=$(MODEL_COMPARATOR_SAMPLES); \
 	  for corner in $(SWEEP_CORNERS); do \
-	    cmd="signoff sim signoff/estrix.toml model --corner $$corner --samples 0 --out build/model-sweep/$$corner"; \
-	    export MODEL_BANDGAP_SAMPLES=$(MODEL_BANDGAP_SAMPLES) MODEL_COMPARATOR_SAMPLES=$(MODEL_COMPARATOR_SAMPLES); \
-	    echo "== $$cmd"; time $$cmd && cp build/model-sweep/$$corner/spec/model/$$corner/model.json runs/model-$$corner.json || status=1; \
+	    run signoff sim signoff/estrix.toml model --corner $$corner --samples 0 --out build/model-sweep/$$corner && \
+	      cp build/model-sweep/$$corner/spec/model/$$corner/model.json runs/model-$$corner.json || status=1; \
 	  done; \
-	  echo "== $(PYTHON) -m model.sweep report"; \
-	  time $(PYTHON) -m model.sweep report $$(ls runs/trip-samples.csv 2>/dev/null) $(foreach c,$(SWEEP_CORNERS),runs/model-$(c).json) || status=1; \
-	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/model-sweep.log
+	  run $(PYTHON) -m model.sweep report $$(ls runs/trip-samples.csv 2>/dev/null) $(foreach c,$(SWEEP_CORNERS),runs/model-$(c).json); \
+	  $(SWEEP_TAIL); } 2>&1 | tee runs/model-sweep.log
 
 clean:
 	rm -rf build
