@@ -16,9 +16,9 @@ xld ibd ibd pd pd sg13_hv_pmos w=2u l=4u
 cv vref 0 20f
 .nodeset v(xbg.vreg)=2.2 v(vref)=1.04 v(xbg.vg)=1.15 v(xbg.ca)=0.6 v(xbg.cb)=0.6 v(xbg.kick)=1.6 v(xbg.xstart.s)=0
 
-* divider with the switch open (rail good) and closed, each on its own rail;
-* the first drives the comparator, whose gates load VTAP's filter
-vdf sdf 0 dc {vrail} ac 1
+* divider with the switch open (rail good) and closed, each on its own quiet
+* rail; the first drives the comparator on VREF
+vdf sdf 0 dc {vrail}
 rdf sdf vdf 1
 xdf vdf 0 tapf vdf divider
 vmc ibq ibc 0
@@ -28,6 +28,18 @@ rdr sdr vdr 1
 xdr vdr 0 tapr 0 divider
 cwf tapf 0 20f
 cwr tapr 0 20f
+
+* a third divider, with AC on its rail, for VTAP's filter and noise, loaded
+* by a comparator of its own on a quiet reference. On the first divider the
+* rail's AC would reach VREF through the comparator's input pair, and VREF's
+* transfer here is the bandgap's own.
+vdt sdt 0 dc {vrail} ac 1
+rdt sdt vdt 1
+xdt vdt 0 tapt vdt divider
+vrt rtq 0 1.04
+iit ibt 0 0.5u
+xct vdt 0 tapt rtq ibt cot comp
+cwt tapt 0 20f
 
 .control
 op
@@ -44,15 +56,15 @@ echo "ib_dly_ua = $&ib_dly_ua"
 echo "k_f = $&k_f"
 echo "k_r = $&k_r"
 
-* rail to VREF, and rail to VTAP (its filter)
+* rail to VREF (the bandgap's own path), and rail to VTAP (its filter)
 ac dec 10 1k 100meg
-wrdata model_ac.data v(vref) v(tapf)
+wrdata model_ac.data v(vref) v(tapt)
 
 * VREF and VTAP noise densities
 noise v(vref) vbg dec 10 1 100meg
 setplot previous
 wrdata model_noise_vref.data onoise_spectrum
-noise v(tapf) vdf dec 10 1 100meg
+noise v(tapt) vdt dec 10 1 100meg
 setplot previous
 wrdata model_noise_tap.data onoise_spectrum
 

@@ -440,6 +440,20 @@ error of 16 samples.
   gmin and source stepping counts none. The power-up stays. The corner
   mismatch row runs the bench with rise = 0 instead, which ends the run
   20 us after RESET_N asserts and saves 18% of each of its 60 runs.
+- **VTAP reaches VREF through the comparator.** In the first bandgap deck
+  the rail's AC drove both the bandgap and the divider that feeds the
+  comparator, and VREF's transfer read 34 dB at 100 kHz at typical (60 dB
+  without the comparator, as the psrr bench gives). VTAP's ripple couples
+  into VREF through the input pair's gate capacitance, in phase with the
+  rail, into VREF's 12 pF filter. For a false trip that coupling helps,
+  because VREF follows the rail's fall, so the model now takes VREF's
+  transfer from the bandgap alone (a divider of its own measures VTAP's
+  filter) and counts that ripple at its worse sign. It does slow the
+  detection of fast, shallow dips: the falling edge of a dip pulls VREF down
+  by 8-28 mV and a dip 50 mV under the falling trip goes unseen for 1.8 us to
+  over 3 us (runs/glitch.log). No row covers that case; an RC between VREF
+  and the comparator's input, with its capacitor at the comparator, would
+  keep the kick off VREF and is not made.
 - **The false-trip waveform was too deep.** The first filtered square wave
   started each half from twice the filter's swing instead of from the other
   extreme, which deepened VTAP's low level at 10 MHz by six times. A unit
