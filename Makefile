@@ -16,6 +16,11 @@
 #                           corners
 #   make crossings          each block's shortest bench, the ramp and the cycle
 #                           bench at the crossings of crossings/estrix-crossings.toml
+#   make trip-temp          trip bench from -40 to 125 C at the three corners
+#   make release-temp       ramp bench on a 500 us ramp from -40 to 125 C
+#   make iq-rail            circuit current on a rail ramped from 0 to 3.6 V
+#   make glitch             longest rail dip that leaves RESET_N released
+# make plot-datasheet draws the datasheet's curves in doc/plots/ from runs/.
 # JOBS (default 2) is the number of ngspice runs at once.
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
@@ -32,10 +37,13 @@ SWEEP_CORNERS := typical slow_cold fast_hot
 CROSSINGS := crossings/estrix-crossings.toml
 CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs,sf,fs
 CROSSING_BENCHES := bandgap stab_preg stab_core divider comp uvdet delay outdrv ramp cycle
+TEMPS := -40,0,27,85,125
+GLITCH_DEPTHS_MV := 50 100 200 500 1000
 JOBS ?= 2
 TIMEFORMAT := cpu %U s user %S s sys, %R s wall
 
-.PHONY: all test unit layout signoff pending cycle plot-cycle mismatch-bandgap ramp-sweep crossings clean plot-layout
+.PHONY: all test unit layout signoff pending cycle plot-cycle mismatch-bandgap ramp-sweep crossings clean plot-layout \
+	trip-temp release-temp iq-rail glitch plot-datasheet
 
 all: test
 
@@ -96,6 +104,54 @@ crossings: layout
 	  done; \
 	  run signoff sim $(CROSSINGS) ramp --corner ff_hot_low --at tramp=10u,500u --at vdd=3.135 --samples 0 --out build/crossings/ramp-low-rail -j $(JOBS); \
 	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/crossings.log
+
+# Datasheet curves: each sweep writes its log and its table in runs/, every
+# corner runs even when one fails, and the target fails at the end if any did.
+# SWEEP_HEAD opens a sweep's log and defines run: echo, time, keep the status.
+SWEEP_HEAD = date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
+	  run() { echo "== $$*"; time "$$@" || status=1; }
+
+trip-temp: layout
+	@mkdir -p runs
+	{ $(SWEEP_HEAD); \
+	  for corner in $(SWEEP_CORNERS); do \
+	    run signoff sim signoff/estrix.toml trip --corner $$corner --at temp=$(TEMPS) --samples 0 --out build/trip-temp/$$corner -j $(JOBS); \
+	  done; \
+	  $(PYTHON) benches/sweeps.py trip-temp build/trip-temp runs/trip-temp.csv || status=1; \
+	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/trip-temp.log
+
+release-temp: layout
+	@mkdir -p runs
+	{ $(SWEEP_HEAD); \
+	  for corner in $(SWEEP_CORNERS); do \
+	    run signoff sim signoff/estrix.toml ramp --corner $$corner --at tramp=500u --at vdd=3.3 --at temp=$(TEMPS) --samples 0 --out build/release-temp/$$corner -j $(JOBS); \
+	  done; \
+	  $(PYTHON) benches/sweeps.py release-temp build/release-temp runs/release-temp.csv || status=1; \
+	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/release-temp.log
+
+iq-rail: layout
+	@mkdir -p runs
+	{ $(SWEEP_HEAD); \
+	  for corner in $(SWEEP_CORNERS); do \
+	    run signoff sim signoff/estrix.toml iq_rail --corner $$corner --samples 0 --out build/iq-rail/$$corner -j $(JOBS); \
+	  done; \
+	  $(PYTHON) benches/sweeps.py iq-rail build/iq-rail runs/iq-rail.csv || status=1; \
+	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/iq-rail.log
+
+# The dip levels follow each corner's falling trip in runs/trip-temp.csv, at
+# the corner's own temperature.
+glitch: layout
+	@mkdir -p runs
+	{ $(SWEEP_HEAD); \
+	  for corner in $(SWEEP_CORNERS); do \
+	    levels=$$($(PYTHON) benches/sweeps.py dip-levels runs/trip-temp.csv $$corner $(GLITCH_DEPTHS_MV)) || { status=1; continue; }; \
+	    run signoff sim signoff/estrix.toml glitch --corner $$corner --at vtrip_dip=$$levels --samples 0 --out build/glitch/$$corner -j $(JOBS); \
+	  done; \
+	  $(PYTHON) benches/sweeps.py glitch build/glitch runs/glitch.csv || status=1; \
+	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/glitch.log
+
+plot-datasheet:
+	$(PYTHON) doc/plot_datasheet.py runs doc/plots
 
 clean:
 	rm -rf build
