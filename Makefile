@@ -145,7 +145,7 @@ glitch: layout
 	{ $(SWEEP_HEAD); \
 	  for corner in $(SWEEP_CORNERS); do \
 	    levels=$$($(PYTHON) benches/sweeps.py dip-levels runs/trip-temp.csv $$corner $(GLITCH_DEPTHS_MV)) || { status=1; continue; }; \
-	    run signoff sim signoff/estrix.toml glitch --corner $$corner --at vtrip_dip=$$levels --samples 0 --out build/glitch/$$corner -j $(JOBS); \
+	    run signoff sim signoff/estrix.toml glitch --corner $$corner $$levels --samples 0 --out build/glitch/$$corner -j $(JOBS); \
 	  done; \
 	  $(PYTHON) benches/sweeps.py glitch build/glitch runs/glitch.csv || status=1; \
 	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/glitch.log

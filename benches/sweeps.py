@@ -90,39 +90,31 @@ def release_temp(out):
 
 
 def iq_rail(out):
-    """The iq_rail bench's table iq_rail.txt (rail, current in A), about 50 points."""
+    """The iq_rail bench's table, lines `iq_point RAIL_V CURRENT_A` of run.log."""
     rows = []
     for corner, folder in runs(out, "iq_rail"):
         log, deck, where = read_run(folder)
-        points = read_iq_table(os.path.join(folder, "iq_rail.txt"))
-        rows += [(corner, v, i * 1e6) for v, i in points]
+        rows += [(corner, v, i * 1e6) for v, i in iq_points(log, where)]
     return ["corner", "vdd_v", "iq_ua"], rows
 
 
-def read_iq_table(path):
-    """Rows of `vdd_v iq_a` after a header line; the rail must rise across 0-3.6 V."""
-    try:
-        with open(path) as f:
-            lines = f.read().split("\n")
-    except OSError as e:
-        raise SweepError(f"{path}: {e.strerror}")
-    if not lines or lines[0].split() != ["vdd_v", "iq_a"]:
-        raise SweepError(f"{path}: header 'vdd_v iq_a' missing")
+def iq_points(log, where):
+    """The table's points: as many as iq_points says, the rail rising from
+    0 to 3.6 V."""
     points = []
-    for n, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
+    for line in re.findall(r"(?m)^iq_point\b(.*)$", log):
         cells = line.split()
         if len(cells) != 2 or not all(re.fullmatch(NUMBER, c) for c in cells):
-            raise SweepError(f"{path}:{n}: not two numbers: {line!r}")
+            raise SweepError(f"{where}: not two numbers: 'iq_point{line}'")
         points.append((float(cells[0]), float(cells[1])))
-    if len(points) < 20:
-        raise SweepError(f"{path}: {len(points)} points, expected about 50")
+    count = figure(log, "iq_points", where)
+    if len(points) != count or count < 20:
+        raise SweepError(f"{where}: {len(points)} lines iq_point, iq_points = {count:g}")
     rails = [v for v, _ in points]
     if any(b <= a for a, b in zip(rails, rails[1:])):
-        raise SweepError(f"{path}: the rail does not rise at every point")
+        raise SweepError(f"{where}: the rail does not rise at every point")
     if rails[0] > 0.1 or rails[-1] < 3.55:
-        raise SweepError(f"{path}: the rail spans {rails[0]:.3g}-{rails[-1]:.3g} V, not 0-3.6 V")
+        raise SweepError(f"{where}: the rail spans {rails[0]:.3g}-{rails[-1]:.3g} V, not 0-3.6 V")
     return points
 
 
@@ -135,8 +127,10 @@ def glitch(out):
     rows = []
     for corner, folder in runs(out, "glitch"):
         log, deck, where = read_run(folder)
-        level = deck_value(deck, "vtrip_dip", where)
-        trip = figure(log, "fall_v_ref", where)
+        depth = figure(log, "depth_mv", where)
+        expected = (deck_value(deck, "vtrip", where) - deck_value(deck, "vtrip_dip", where)) * 1000
+        if abs(depth - expected) > 0.5:
+            raise SweepError(f"{where}: depth_mv = {depth:g}, run.sp's levels give {expected:g}")
         asserted = figure(log, "asserted", where)
         longest = figure(log, "longest_us", where)
         if asserted not in (0, 1):
@@ -144,7 +138,7 @@ def glitch(out):
         first = f"{figure(log, 'first_us', where):g}" if asserted else "none"
         if asserted and float(first) <= longest:
             raise SweepError(f"{where}: first dip that asserted ({first} us) is not wider than the longest that did not ({longest:g} us)")
-        rows.append((corner, round((trip - level) * 1000), longest, first))
+        rows.append((corner, round(depth), longest, first))
     return ["corner", "depth_mv", "longest_us", "first_us"], sort_rows(rows)
 
 
@@ -188,7 +182,7 @@ TABLES = {"trip-temp": trip_temp, "release-temp": release_temp, "iq-rail": iq_ra
 def main(argv):
     if len(argv) >= 4 and argv[1] == "dip-levels":
         trip, levels = dip_levels(argv[2], argv[3], [float(d) for d in argv[4:]])
-        print(",".join(f"{v:.4f}" for v in levels))
+        print(f"--at vtrip={trip:.4f} --at vtrip_dip=" + ",".join(f"{v:.4f}" for v in levels))
         return
     if len(argv) != 4 or argv[1] not in TABLES:
         raise SweepError("usage: sweeps.py {%s} OUT CSV | dip-levels TRIP_CSV CORNER DEPTH_MV..."
