@@ -127,6 +127,9 @@ def glitch(out):
     rows = []
     for corner, folder in runs(out, "glitch"):
         log, deck, where = read_run(folder)
+        released = figure(log, "rst_before_v", where)
+        if released < 0.9 * deck_value(deck, "vdd", where):
+            raise SweepError(f"{where}: RESET_N at {released:g} V before the dips, not released")
         depth = figure(log, "depth_mv", where)
         expected = (deck_value(deck, "vtrip", where) - deck_value(deck, "vtrip_dip", where)) * 1000
         if abs(depth - expected) > 0.5:
@@ -164,7 +167,8 @@ def dip_levels(table, corner, depths_mv):
              if r.get("corner") == corner and r.get("temp_c") and float(r["temp_c"]) == own]
     if len(trips) != 1:
         raise SweepError(f"{table}: {len(trips)} rows at {corner}, {own:g} C, expected one")
-    return trips[0], [round(trips[0] - d / 1000, 4) for d in depths_mv]
+    trip = round(trips[0], 4)
+    return trip, [round(trip - d / 1000, 4) for d in depths_mv]
 
 
 def write_csv(path, header, rows):

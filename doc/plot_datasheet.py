@@ -248,7 +248,7 @@ def plot_trip_temp(runs, dst):
     ax.set_ylabel("trip (V)")
     ax.set_title("Falling (filled, solid) and rising (open, dotted) trip")
     ax.set_ylim(2.74, 3.0)
-    ax.legend(fontsize=7, ncol=3, loc="upper center")
+    ax.legend(fontsize=7, ncol=3, loc="center", bbox_to_anchor=(0.5, 0.6))
     finish(fig, ax, f"points: schematic, bandgap core extracted, make trip-temp ({log}); "
            "lines: model, runs/model-CORNER.json", dst)
 
@@ -309,7 +309,9 @@ def plot_release(runs, dst):
     left.set_ylabel("release after the rising trip (us)")
     left.set_ylim(0, 220)
     right.set_xscale("log")
+    right.set_xticks([1e-6, 1e-5, 1e-4, 1e-3, 1e-2, 1e-1], ["1u", "10u", "100u", "1m", "10m", "100m"])
     right.set_xlabel("ramp time 0 to 3.3 V (s), corner's temperature")
+    right.minorticks_off()
     left.legend(fontsize=7.5, loc="lower left")
     fig.suptitle("Release delay, 3.3 V rail", fontsize=10)
     fig.text(0.01, 0.01, f"schematic, bandgap core extracted; left: make release-temp ({log}); "
@@ -367,6 +369,7 @@ def plot_psrr(runs, dst):
                 xytext=(8, -14), fontsize=7.5)
     worst = lowest(at_limit)
     ax.set_xscale("log")
+    ax.set_xticks([1e3, 1e4, 1e5, 1e6, 1e7, 1e8], ["1k", "10k", "100k", "1M", "10M", "100M"])
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("PSRR of VREF (dB)")
     ax.set_title(f"Reference PSRR (lowest at 100 kHz: {worst[1]:.1f} dB, {worst[0]})")
@@ -394,13 +397,16 @@ def plot_glitch(runs, dst):
             ax.plot([r["depth_mv"] for r in bounds], [r["longest_us"] for r in bounds], "^",
                     color=colour, ms=11, mfc="none")
     ax.set_xscale("log")
+    depths = sorted({r["depth_mv"] for rows in groups.values() for r in rows})
+    ax.set_xticks(depths, [f"{d:g}" for d in depths])
+    ax.minorticks_off()
     ax.set_xlabel("dip depth below the falling trip (mV)")
     ax.set_ylabel("longest dip ignored (us)")
     ax.set_title("Glitch immunity: rail dips of 10 ns edges, RESET_N kept released")
     ax.set_ylim(bottom=0)
     ax.legend(fontsize=7.5, loc="upper right")
     finish(fig, ax, f"schematic, bandgap core extracted; make glitch ({log}); "
-           "open triangle: no dip up to 3 us asserted reset", dst)
+           "widths 0.2-2 us in 0.1 us steps, 2.2-3 us in 0.2 us; open triangle: none of them asserted reset", dst)
 
 
 CURVES = (("trip-temp.png", plot_trip_temp), ("trip-histogram.png", plot_trip_histogram),

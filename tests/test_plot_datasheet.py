@@ -133,6 +133,9 @@ def test_iq_rail_bad_table_fails(tmp_path, log):
         sweeps.iq_rail(out)
 
 
+RELEASED = "rst_before_v = 3.29\n"
+
+
 def glitch_deck(level):
     return f".temp 27\n.param vdd=3.3\n.param vtrip=2.85\n.param vtrip_dip={level}\n"
 
@@ -140,17 +143,19 @@ def glitch_deck(level):
 def test_glitch_table(tmp_path):
     out = str(tmp_path)
     for corner in sweeps.CORNERS:
-        make_run(out, corner, "glitch", "a", "depth_mv = 50\nasserted = 0\nlongest_us = 3\n", glitch_deck(2.80))
-        make_run(out, corner, "glitch", "b", "depth_mv = 500\nasserted = 1\nfirst_us = 0.7\nlongest_us = 0.6\n",
+        make_run(out, corner, "glitch", "a", RELEASED + "depth_mv = 50\nasserted = 0\nlongest_us = 3\n",
+                 glitch_deck(2.80))
+        make_run(out, corner, "glitch", "b", RELEASED + "depth_mv = 500\nasserted = 1\nfirst_us = 0.7\nlongest_us = 0.6\n",
                  glitch_deck(2.35))
     _, rows = sweeps.glitch(out)
     assert rows[:2] == [("typical", 50, 3.0, "none"), ("typical", 500, 0.6, "0.7")]
 
 
-@pytest.mark.parametrize("log", ["depth_mv = 50\nasserted = 1\nfirst_us = 0.5\nlongest_us = 0.6\n",
-                                 "depth_mv = 50\nasserted = 2\nlongest_us = 0.6\n",
-                                 "depth_mv = 50\nasserted = 1\nlongest_us = 0.6\n",
-                                 "depth_mv = 80\nasserted = 0\nlongest_us = 3\n"])
+@pytest.mark.parametrize("log", [RELEASED + "depth_mv = 50\nasserted = 1\nfirst_us = 0.5\nlongest_us = 0.6\n",
+                                 RELEASED + "depth_mv = 50\nasserted = 2\nlongest_us = 0.6\n",
+                                 RELEASED + "depth_mv = 50\nasserted = 1\nlongest_us = 0.6\n",
+                                 RELEASED + "depth_mv = 80\nasserted = 0\nlongest_us = 3\n",
+                                 "rst_before_v = 0.01\ndepth_mv = 50\nasserted = 0\nlongest_us = 3\n"])
 def test_glitch_inconsistent_run_fails(tmp_path, log):
     out = str(tmp_path)
     for corner in sweeps.CORNERS:
