@@ -105,14 +105,14 @@ crossings: layout
 	  run signoff sim $(CROSSINGS) ramp --corner ff_hot_low --at tramp=10u,500u --at vdd=3.135 --samples 0 --out build/crossings/ramp-low-rail -j $(JOBS); \
 	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/crossings.log
 
-# Datasheet curves: each sweep writes its log and its table in runs/, every
-# corner runs even when one fails, and the target fails at the end if any did.
+# Datasheet curves: each sweep writes its log and its table in runs/, from
+# its own run folders only (emptied first). Every corner runs even when one fails, and the target fails at the end if any did.
 # SWEEP_HEAD opens a sweep's log and defines run: echo, time, keep the status.
 SWEEP_HEAD = date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
 	  run() { echo "== $$*"; time "$$@" || status=1; }
 
 trip-temp: layout
-	@mkdir -p runs
+	@mkdir -p runs; rm -rf build/trip-temp
 	{ $(SWEEP_HEAD); \
 	  for corner in $(SWEEP_CORNERS); do \
 	    run signoff sim signoff/estrix.toml trip --corner $$corner --at temp=$(TEMPS) --samples 0 --out build/trip-temp/$$corner -j $(JOBS); \
@@ -121,7 +121,7 @@ trip-temp: layout
 	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/trip-temp.log
 
 release-temp: layout
-	@mkdir -p runs
+	@mkdir -p runs; rm -rf build/release-temp
 	{ $(SWEEP_HEAD); \
 	  for corner in $(SWEEP_CORNERS); do \
 	    run signoff sim signoff/estrix.toml ramp --corner $$corner --at tramp=500u --at vdd=3.3 --at temp=$(TEMPS) --samples 0 --out build/release-temp/$$corner -j $(JOBS); \
@@ -130,7 +130,7 @@ release-temp: layout
 	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/release-temp.log
 
 iq-rail: layout
-	@mkdir -p runs
+	@mkdir -p runs; rm -rf build/iq-rail
 	{ $(SWEEP_HEAD); \
 	  for corner in $(SWEEP_CORNERS); do \
 	    run signoff sim signoff/estrix.toml iq_rail --corner $$corner --samples 0 --out build/iq-rail/$$corner -j $(JOBS); \
@@ -141,7 +141,7 @@ iq-rail: layout
 # The dip levels follow each corner's falling trip in runs/trip-temp.csv, at
 # the corner's own temperature.
 glitch: layout
-	@mkdir -p runs
+	@mkdir -p runs; rm -rf build/glitch
 	{ $(SWEEP_HEAD); \
 	  for corner in $(SWEEP_CORNERS); do \
 	    levels=$$($(PYTHON) benches/sweeps.py dip-levels runs/trip-temp.csv $$corner $(GLITCH_DEPTHS_MV)) || { status=1; continue; }; \
