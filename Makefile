@@ -106,7 +106,8 @@ crossings: layout
 	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/crossings.log
 
 # Datasheet curves: each sweep writes its log and its table in runs/, from
-# its own run folders only (emptied first). Every corner runs even when one fails, and the target fails at the end if any did.
+# its own run folders only (emptied first). Every corner runs even when one
+# fails, and the target fails at the end if any did.
 # SWEEP_HEAD opens a sweep's log and defines run: echo, time, keep the status.
 SWEEP_HEAD = date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
 	  run() { echo "== $$*"; time "$$@" || status=1; }
