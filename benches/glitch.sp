@@ -64,7 +64,7 @@ vp_vtrip p_vtrip 0 {vtrip}
 vp_vdip p_vdip 0 {vtrip_dip}
 
 .option cshunt=1e-15
-.save v(vdd) v(rst) v(done) v(p_ttrain) v(p_vtrip) v(p_vdip)
+.save v(vdd) v(rst) v(xdut.vref) v(done) v(p_ttrain) v(p_vtrip) v(p_vdip)
 .tran 0.1u 1020u 0 0.5u
 
 .control
@@ -82,6 +82,13 @@ meas tran rst_before_v find v(rst) at=$&tpre
 meas tran vdd_min_v min v(vdd) from=$&ttrain
 echo "rst_before_v = $&rst_before_v"
 echo "vdd_min_v = $&vdd_min_v"
+
+* VREF pulled down by the dips' edges, which eats into the comparator's
+* overdrive on shallow dips
+meas tran vref_before_v find v(xdut.vref) at=$&tpre
+meas tran vref_min_v min v(xdut.vref) from=$&ttrain
+let vref_drop_mv = (vref_before_v - vref_min_v)*1000
+echo "vref_drop_mv = $&vref_drop_mv"
 
 * the dip that asserted: the one started last before RESET_N fell
 compose widths_us values 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2 2.2 2.4 2.6 2.8 3

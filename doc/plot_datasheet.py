@@ -392,6 +392,10 @@ def plot_glitch(runs, dst):
         rows = sorted(groups[c], key=lambda r: r["depth_mv"])
         ax.plot([r["depth_mv"] for r in rows], [r["longest_us"] for r in rows], marker + "-",
                 color=colour, lw=1, label=c)
+        for r in rows:
+            if r["first_us"] != "none":
+                ax.plot([r["depth_mv"]] * 2, [r["longest_us"], float(r["first_us"])], "-",
+                        color=colour, lw=4, alpha=0.3, solid_capstyle="butt")
         bounds = [r for r in rows if r["first_us"] == "none"]
         if bounds:
             ax.plot([r["depth_mv"] for r in bounds], [r["longest_us"] for r in bounds], "^",
@@ -406,7 +410,8 @@ def plot_glitch(runs, dst):
     ax.set_ylim(bottom=0)
     ax.legend(fontsize=7.5, loc="upper right")
     finish(fig, ax, f"schematic, bandgap core extracted; make glitch ({log}); "
-           "widths 0.2-2 us in 0.1 us steps, 2.2-3 us in 0.2 us; open triangle: none of them asserted reset", dst)
+           "widths 0.2-2 us in 0.1 us steps, 2.2-3 us in 0.2 us; bar: up to the first that asserted reset; "
+           "open triangle: none did", dst)
 
 
 CURVES = (("trip-temp.png", plot_trip_temp), ("trip-histogram.png", plot_trip_histogram),
