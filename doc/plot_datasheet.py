@@ -222,7 +222,19 @@ def finish(fig, ax, note, dst):
     plt.close(fig)
 
 
+def require(*paths):
+    """Stop a curve with every input file that is missing."""
+    missing = [p for p in paths if not os.path.isfile(p)]
+    if missing:
+        raise DataError("missing " + ", ".join(missing))
+
+
+def model_paths(runs):
+    return [os.path.join(runs, f"model-{c}.json") for c in CORNERS]
+
+
 def plot_trip_temp(runs, dst):
+    require(os.path.join(runs, "trip-temp.csv"), os.path.join(runs, "trip-temp.log"), *model_paths(runs))
     table_path = os.path.join(runs, "trip-temp.csv")
     log = read_log_source(os.path.join(runs, "trip-temp.log"))
     groups = by_corner(read_table(table_path, ("corner", "temp_c", "fall_v", "rise_v")), table_path)
@@ -255,6 +267,7 @@ def plot_trip_temp(runs, dst):
 
 def plot_trip_histogram(runs, dst):
     samples_path = os.path.join(runs, "trip-samples.csv")
+    require(samples_path, os.path.join(runs, "model-typical.json"))
     table = read_table(samples_path, ("corner", "sample", "fall_v"))
     falls = [r["fall_v"] for r in table if r["corner"] == "typical"]
     ids = [r["sample"] for r in table if r["corner"] == "typical"]
@@ -289,6 +302,7 @@ def plot_trip_histogram(runs, dst):
 
 def plot_release(runs, dst):
     table_path = os.path.join(runs, "release-temp.csv")
+    require(table_path, os.path.join(runs, "release-temp.log"), os.path.join(runs, "ramp-sweep.log"))
     log = read_log_source(os.path.join(runs, "release-temp.log"))
     groups = by_corner(read_table(table_path, ("corner", "temp_c", "release_us")), table_path)
     sweep_path = os.path.join(runs, "ramp-sweep.log")
@@ -323,6 +337,7 @@ def plot_release(runs, dst):
 
 def plot_iq(runs, dst):
     table_path = os.path.join(runs, "iq-rail.csv")
+    require(table_path, os.path.join(runs, "iq-rail.log"))
     log = read_log_source(os.path.join(runs, "iq-rail.log"))
     groups = by_corner(read_table(table_path, ("corner", "vdd_v", "iq_ua")), table_path)
     fig, ax = new_figure()
@@ -337,15 +352,16 @@ def plot_iq(runs, dst):
     ax.axvline(3.3, color="0.5", lw=0.8, ls=":")
     ax.axhline(IQ_LIMIT_UA, color="0.5", lw=0.8, ls="--")
     worst = highest(at_3v3)
-    ax.text(0.02, 0.93, f"at 3.3 V: " + ", ".join(f"{c} {i:.1f} uA" for c, i in at_3v3)
-            + f"; limit {IQ_LIMIT_UA:g} uA", transform=ax.transAxes, fontsize=7.5)
+    ax.text(0.02, 0.93, "at 3.3 V: " + ", ".join(f"{c} {i:.1f}" for c, i in at_3v3)
+            + f" uA (highest {worst[0]}); limit {IQ_LIMIT_UA:g} uA", transform=ax.transAxes, fontsize=7.5)
     ax.set_xlabel("rail (V)")
     ax.set_ylabel("current (uA), output pull-up excluded")
-    ax.set_title(f"Quiescent current against the rail (highest at 3.3 V: {worst[0]})")
+    ax.set_title("Quiescent current against the rising rail")
     ax.set_xlim(0, 3.6)
     ax.set_ylim(0, max(IQ_LIMIT_UA * 1.2, max(r["iq_ua"] for r in groups["fast_hot"]) * 1.1))
     ax.legend(fontsize=7.5, loc="center left")
-    finish(fig, ax, f"schematic, bandgap core extracted, rail ramped 1 V/ms; make iq-rail ({log})", dst)
+    finish(fig, ax, f"schematic, bandgap core extracted, rail ramped 1 V/ms, each corner at its own temperature; "
+           f"make iq-rail ({log})", dst)
 
 
 def interpolate(xs, ys, x0, where):
@@ -356,6 +372,7 @@ def interpolate(xs, ys, x0, where):
 
 
 def plot_psrr(runs, dst):
+    require(*model_paths(runs))
     fig, ax = new_figure()
     at_limit = []
     for c in CORNERS:
@@ -374,11 +391,13 @@ def plot_psrr(runs, dst):
     ax.set_ylabel("PSRR of VREF (dB)")
     ax.set_title(f"Reference PSRR (lowest at 100 kHz: {worst[1]:.1f} dB, {worst[0]})")
     ax.legend(fontsize=7.5, loc="upper right")
-    finish(fig, ax, "schematic, bandgap core extracted; model's AC runs, runs/model-CORNER.json (ref_share)", dst)
+    finish(fig, ax, "schematic, bandgap core extracted, each corner at its own temperature; "
+           "model's AC runs, runs/model-CORNER.json (ref_share)", dst)
 
 
 def plot_glitch(runs, dst):
     table_path = os.path.join(runs, "glitch.csv")
+    require(table_path, os.path.join(runs, "glitch.log"))
     log = read_log_source(os.path.join(runs, "glitch.log"))
     groups = by_corner(read_table(table_path, ("corner", "depth_mv", "longest_us", "first_us"),
                                   text_columns=("corner", "first_us")), table_path)
@@ -409,9 +428,11 @@ def plot_glitch(runs, dst):
     ax.set_title("Glitch immunity: rail dips of 10 ns edges, RESET_N kept released")
     ax.set_ylim(bottom=0)
     ax.legend(fontsize=7.5, loc="upper right")
-    finish(fig, ax, f"schematic, bandgap core extracted; make glitch ({log}); "
-           "widths 0.2-2 us in 0.1 us steps, 2.2-3 us in 0.2 us; bar: up to the first that asserted reset; "
-           "open triangle: none did", dst)
+    ax.text(0.3, 0.8, "dips from the corner's rail (3.3, 3.135, 3.6 V), widths 0.2-2 us\n"
+            "by 0.1 us and 2.2-3 us by 0.2 us; bar: up to the first that\n"
+            "asserted reset; open triangle: none up to 3 us did",
+            transform=ax.transAxes, fontsize=7.5, va="center")
+    finish(fig, ax, f"schematic, bandgap core extracted; make glitch ({log})", dst)
 
 
 CURVES = (("trip-temp.png", plot_trip_temp), ("trip-histogram.png", plot_trip_histogram),

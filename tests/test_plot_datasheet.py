@@ -335,6 +335,22 @@ def test_missing_file_fails_and_is_named(tmp_path, capsys, missing):
     assert missing in capsys.readouterr().err
 
 
+def test_every_missing_input_is_named(tmp_path, capsys):
+    runs, out = tmp_path / "runs", tmp_path / "plots"
+    runs.mkdir()
+    out.mkdir()
+    make_runs(runs)
+    for name in ("model-typical.json", "model-fast_hot.json", "trip-temp.log"):
+        os.remove(runs / name)
+    with pytest.raises(SystemExit):
+        pd.main(str(runs), str(out))
+    err = capsys.readouterr().err
+    line = [x for x in err.split("\n") if "trip-temp.png" in x][0]
+    assert all(n in line for n in ("model-typical.json", "model-fast_hot.json", "trip-temp.log"))
+    assert "model-slow_cold.json" not in line
+    assert os.path.exists(out / "glitch.png") and not os.path.exists(out / "psrr.png")
+
+
 def test_too_few_samples_fail(tmp_path):
     (tmp_path / "trip-samples.csv").write_text("corner,sample,fall_v\ntypical,1,2.85\ntypical,2,2.86\n")
     shutil.copy(MODEL, tmp_path / "model-typical.json")
