@@ -145,7 +145,7 @@ def log_value(text, where):
 def read_ramp_sweep(path):
     """Release delay against ramp time from the ramp sweep's log lines
     `ramp CORNER tramp=X vdd=3.3: name=value, ...`: release_us where printed,
-    else t_rel - t_trip."""
+    else t_rel - t_trip where the deck's conditions for release_us hold."""
     try:
         with open(path) as f:
             lines = f.read().split("\n")
@@ -168,10 +168,13 @@ def read_ramp_sweep(path):
             figures[name.strip()] = value.strip()
         if "release_us" in figures:
             release = log_value(figures["release_us"], where)
-        elif "t_rel" in figures and "t_trip" in figures:
+        elif all(k in figures for k in ("t_rel", "t_trip", "n_release", "rst_after_min_v")):
+            # the deck's own conditions for release_us: one release, never asserted again
+            if log_value(figures["n_release"], where) != 1 or log_value(figures["rst_after_min_v"], where) <= 0.3:
+                raise DataError(f"{where}: the release is void (n_release or rst_after_min_v)")
             release = (log_value(figures["t_rel"], where) - log_value(figures["t_trip"], where)) * 1e6
         else:
-            raise DataError(f"{where}: neither release_us nor t_rel and t_trip")
+            raise DataError(f"{where}: neither release_us nor t_rel, t_trip, n_release and rst_after_min_v")
         points[corner].append((spice_time(tramp, where), release))
     for c, found in points.items():
         if not found:

@@ -243,15 +243,20 @@ def ramp_line(corner, tramp, figures):
 
 def test_ramp_sweep_release_from_the_crossings(tmp_path):
     path = tmp_path / "ramp-sweep.log"
-    path.write_text(ramp_line("typical", "10u", "t_trip=1e-05, t_rel=0.00013..0.00013, n_release=2")
+    path.write_text(ramp_line("typical", "10u", "t_trip=1e-05, t_rel=0.00013..0.00013, n_release=1, "
+                                                "rst_after_min_v=3.29")
                     + ramp_line("slow_cold", "1m", "release_us=114.47")
-                    + ramp_line("fast_hot", "100m", "t_trip=0.089144, t_rel=0.089231"))
+                    + ramp_line("fast_hot", "100m", "t_trip=0.089144, t_rel=0.089231, n_release=1, "
+                                                    "rst_after_min_v=2.93"))
     points = pd.read_ramp_sweep(str(path))
     assert points["typical"] == [(pytest.approx(1e-5), pytest.approx(120.0))]
     assert points["fast_hot"][0][1] == pytest.approx(87.0)
 
 
-@pytest.mark.parametrize("line", ["release_us=9..10", "release_us=abc", "n_release=1", "release_us"])
+@pytest.mark.parametrize("line", ["release_us=9..10", "release_us=abc", "n_release=1", "release_us",
+                                  "t_trip=1e-05, t_rel=0.00013, n_release=2, rst_after_min_v=3.29",
+                                  "t_trip=1e-05, t_rel=0.00013, n_release=1, rst_after_min_v=0.02",
+                                  "t_trip=1e-05, t_rel=0.00013"])
 def test_ramp_sweep_garbled_fails(tmp_path, line):
     path = tmp_path / "ramp-sweep.log"
     path.write_text(ramp_line("typical", "10u", line) + ramp_line("slow_cold", "1m", "release_us=114")
