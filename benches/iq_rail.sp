@@ -2,9 +2,9 @@ Estrix quiescent current against the rail, 0 to 3.6 V
 .include ip/bandgap.spice
 .include ip/estrix.spice
 
-* The rail rises at 1 V/ms through 1 Ohm, slow enough that the current is the
-* static one (displacement currents stay under 0.1 uA), then holds 3.6 V for
-* 100 us. The pull-up and its load have their own source, so only the
+* The rail rises at 1 V/ms through 1 Ohm, so that displacement currents
+* (1 nA per pF on the rail) are small beside the bias currents, then holds
+* 3.6 V for 100 us. The pull-up and its load have their own source, so only the
 * circuit's current passes vmeas.
 .param tramp = 3.6m
 .param thold = 100u
