@@ -70,33 +70,81 @@ the bandgap's headroom keeps the output low until the bandgap can be valid.
 Conditions unless stated: the three corners of the sign-off (typical: tt,
 3.3 V, 27 C; slow_cold: ss with wcs passives and npn, 3.135 V, -40 C;
 fast_hot: ff with bcs, 3.6 V, 125 C), RESET_N loaded by 100 kOhm to VDD and
-20 pF. Min and max are over the corners and the temperatures or samples
-named; typ is the typical corner at 27 C. *Transistors* means the whole
-circuit in ngspice with the bandgap core from its extracted layout
-(capacitance only) and every other block from its schematic. The CI run is
-that of commit 478bd36's successor recorded in runs/signoff-table.md.
+20 pF. Min and max are over the corners and the temperatures, ramps or
+samples named; typ is the typical corner at 27 C. *Transistors* means the
+whole circuit in ngspice with the bandgap core from its extracted layout
+(capacitance only) and every other block from its schematic; *model* means
+the model of errors and noise with its parameters from block simulations at
+the corner, on the same netlists. The runs: *CI* is `signoff run
+signoff/estrix.toml` in the CI run recorded in runs/signoff-table.md;
+*sweep* is runs/model-sweep.log (`make model-sweep`); *mismatch* is
+runs/trip-mismatch.log (`make trip-mismatch`).
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| falling trip V_TF | sweep of 0.5 V/ms, -40/27/125 C | 2.842 | 2.854 | 2.874 | V | transistors, CI run |
-| falling trip with mismatch | 30 samples at each corner | 2.803 | | 2.889 | V | transistors, CI run |
-| falling trip spread, 3 sigma | 1000 model samples a corner | 1.40 | 1.55 | 1.78 | % | model, CI run |
-| rising trip V_TR | as V_TF | 2.945 | 2.961 | 2.980 | V | transistors, runs/trip-temp.log |
-| hysteresis | as V_TF | 103.6 | 107.0 | 108.8 | mV | transistors, CI run |
-| release delay | from the rising trip, 10 us and 500 us ramps | 44.7 | 73.9 | 175.6 | us | transistors, CI run |
-| assertion time | 1 us step 3.3 V to 2.6 V, to RESET_N < 0.3 V | 1.67 | | 1.97 | us | transistors, CI run |
-| deglitch | COK low to GOOD low, 2.85 V rail | 0.35 | 0.43 | 0.52 | us | schematic (model bench) |
-| RESET_N low, VDD from 1.2 V to V_TR | 10 us and 500 us ramps | | | 0.019 | V | transistors, CI run |
-| quiescent current | VDD 3.3 V, released, pull-up excluded | | 16.5 | | uA | transistors, CI run |
-| reference VREF | 2.85 V rail | 1.0346 | 1.0400 | 1.0437 | V | extracted core (model bench) |
-| reference PSRR | 100 kHz, 3.3 V | 59.5 | | 60.2 | dB | extracted core, CI run |
-| detector threshold V_DET | DOK rising | 2.43 | 2.56 | 2.56 | V | schematic, CI run |
-| noise at the comparator input | 1 Hz to 1/(2 deglitch), estimate from .noise | 131 | 150 | 195 | uV rms | model |
+| falling trip V_TF | rail falling at 0.5 V/ms, -40, 27 and 125 C | 2.842 | 2.854 | 2.874 | V | transistors, CI |
+| falling trip, mismatch | 30 samples at each corner | 2.803 | | 2.889 | V | transistors, mismatch |
+| falling trip, sigma | 30 samples at each corner | 11.8 | 12.9 | 14.6 | mV | transistors, mismatch |
+| falling trip, 3 sigma | 10,000 model samples at each corner | 1.19 | 1.32 | 1.52 | % | model, sweep |
+| falling trip, mean ± 3 sigma | 10,000 model samples at each corner | 2.800 | | 2.902 | V | model, sweep |
+| model against transistors | falling trip at each corner | | 0.68 | 0.75 | mV | model, sweep |
+| rising trip V_TR | as V_TF | 2.945 | 2.961 | 2.980 | V | transistors, CI |
+| hysteresis V_TR - V_TF | as V_TF | 103.6 | 107.0 | 108.8 | mV | transistors, CI |
+| release delay | after the rail passes V_TR, 10 us and 500 us ramps | 44.7 | 73.9 | 175.6 | us | transistors, CI |
+| assertion time | 1 us step from 3.3 V to 2.6 V, to RESET_N < 0.3 V | 1.67 | | 1.97 | us | transistors, CI |
+| deglitch | COK low to GOOD low, 2.85 V rail | 0.353 | 0.427 | 0.517 | us | schematic, sweep |
+| RESET_N low level | VDD from 1.2 V to V_TR, 10 us and 500 us ramps | | 0.016 | 0.019 | V | transistors, CI |
+| quiescent current | VDD 3.3 V, released, pull-up excluded | | 16.5 | | uA | transistors, CI |
+| reference VREF | 2.85 V rail | 1.0346 | 1.0400 | 1.0437 | V | extracted core, sweep |
+| reference PSRR | 100 kHz, rail at the corner's VDD | 59.5 | | 60.2 | dB | extracted core, CI |
+| detector threshold V_DET | DOK rising | 2.43 | 2.56 | 2.56 | V | schematic, CI |
+| noise at the comparator input | 1 Hz to 1/(2 deglitch), estimate from .noise | 131 | 158 | 195 | uV rms | model, sweep |
 
 ## Typical curves
 
 The curves are drawn by doc/plot_datasheet.py (`make plot-datasheet`) from
 the recorded runs named under each one.
+
+**Trip points against temperature.** Points: the trip bench at five
+temperatures at each corner (transistors, runs/trip-temp.log). Lines: the
+model, VREF(T) from the bandgap deck over the divider's ratios
+(runs/model-CORNER.json). The model's falling line is the static trip, about
+3 mV above the trip bench's, which reads the rail where RESET_N asserts on a
+0.5 V/ms fall.
+
+![trip against temperature](plots/trip-temp.png)
+
+**Spread of the falling trip.** The 30 mismatch samples of the trip bench at
+typical (transistors, runs/trip-samples.csv from `make trip-mismatch`) and
+the model's normal distribution with the sigma that its block samples give
+(runs/model-typical.json).
+
+![trip histogram](plots/trip-histogram.png)
+
+**Release delay** against temperature on a 500 us ramp
+(runs/release-temp.log) and against the ramp time from 1 us to 100 ms
+(runs/ramp-sweep.log), transistors.
+
+![release delay](plots/release-delay.png)
+
+**Quiescent current against the rail** from 0 to 3.6 V, pull-up excluded
+(runs/iq-rail.log, transistors).
+
+![quiescent current](plots/iq-rail.png)
+
+**Reference PSRR against frequency**, bandgap core extracted, from the
+model bench's rail-to-VREF transfer (runs/model-CORNER.json).
+
+![PSRR](plots/psrr.png)
+
+**Glitch immunity.** The longest rail dip that does not assert reset against
+its depth below the falling trip (runs/glitch.log, transistors).
+
+![glitch immunity](plots/glitch.png)
+
+**Layout of the bandgap core**, drawn by layout/bgcore.py, 215 um x 149 um.
+
+![bgcore layout](plots/bgcore-layout.png)
 
 ## Application notes
 
