@@ -132,8 +132,11 @@ the model's normal distribution with the sigma that its block samples give
 
 ![quiescent current](plots/iq-rail.png)
 
-**Reference PSRR against frequency**, bandgap core extracted, from the
-model bench's rail-to-VREF transfer (runs/model-CORNER.json).
+**Reference PSRR against frequency**, bandgap core extracted, on a 2.85 V
+rail at each corner's temperature, from the model bench's rail-to-VREF
+transfer of the bandgap alone (runs/model-CORNER.json). In the circuit the
+comparator's input pair also carries VTAP's share of the ripple into VREF, in
+phase with the rail (design notes, Model of errors and noise).
 
 ![PSRR](plots/psrr.png)
 
@@ -172,8 +175,8 @@ and 1 MHz (lowest RESET_N 3.17 V), and a part powered up under 300 mVpp of
 false reset within one second of ripple (runs/model-sweep.log) is zero to
 the printed precision on a 3.3 V mean for 100-500 mVpp from 10 kHz to 10 MHz
 at every corner. On a 3.135 V mean it is still zero at 400 mVpp, but at
-500 mVpp (a low level of 2.885 V) a share of parts resets at 10 kHz and
-100 kHz, up to a third of them at slow_cold. Keep the ripple's low level
+500 mVpp (a low level of 2.885 V) 0.4-9% of parts reset at 10 kHz and
+100 kHz, most at slow_cold. Keep the ripple's low level
 above 2.935 V with a few millivolts to spare for noise (0.4-0.5 mV rms at
 the rail, model).
 
