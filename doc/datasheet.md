@@ -227,6 +227,13 @@ defined there either.
   input, three times its design estimate, mostly from the NMOS mirror; the
   trip rows hold with it, but its 3 sigma, 0.6% of VREF, is over the 0.4%
   budget of the architecture.
+- **Fast, shallow dips.** The falling edge of a rail dip pulls VREF down
+  through the comparator's input pair by 8-28 mV, so a dip 50 mV under the
+  falling trip goes unseen for 1.8 us at slow_cold, 2.2 us at typical and
+  more than 3 us at fast_hot (runs/glitch.log); deeper dips are seen after
+  0.2-1.2 us. No row of the specification covers such dips, and the slow
+  fall of the trip bench and the 1 us step to 2.6 V both assert as
+  specified.
 - **Not simulated at all:** ESD, latch-up, ageing, substrate coupling from
   the chip around the part, pull-ups other than 100 kOhm, and the 1.62 V
   core-rail threshold, which is later work.
