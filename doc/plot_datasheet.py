@@ -1,11 +1,4 @@
-"""Generator of the datasheet's typical curves in doc/plots/ (`make plot-datasheet`) from the tables in runs/.
-
-Each curve reads committed files only: the sweep tables and their logs
-(make trip-temp, release-temp, iq-rail, glitch, ramp-sweep), the model's
-figures runs/model-CORNER.json and the mismatch samples runs/trip-samples.csv.
-A missing or unreadable file stops its curve with a message naming it; the
-other curves are still drawn and the script exits non-zero.
-"""
+"""Generator of the datasheet's typical curves in doc/plots/ (`make plot-datasheet`), from runs/ only."""
 import csv
 import json
 import math
