@@ -136,3 +136,18 @@ clean:
 
 plot-layout: layout
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/gds/bgcore.gds doc/plots/bgcore-layout.png
+
+# The deglitch at every crossing: the delay bench's glitch train and the
+# cycle's 1 us dip.
+.PHONY: deglitch-crossings
+deglitch-crossings: layout
+	@mkdir -p runs
+	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
+	  for bench in delay cycle; do \
+	    cmd="signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/deglitch-crossings/$$bench -j $(JOBS)"; \
+	    echo "== $$cmd"; time $$cmd || status=1; \
+	  done; \
+	  for corner in $$(echo $(CROSSING_CORNERS) | tr , ' '); do \
+	    echo "delay $$corner: $$(grep -hE '^(glitch_ok|vcap_drop_mv|deglitch_us|assert_us) =' build/deglitch-crossings/delay/spec/delay/$$corner/run.log | tr '\n' ' ')"; \
+	  done; \
+	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/deglitch-crossings.log

@@ -429,3 +429,62 @@ bench at the corner (falling trip only) and prints the difference.
   started each half from twice the filter's swing instead of from the other
   extreme, which deepened VTAP's low level at 10 MHz by six times. A unit
   test with the known peak-to-peak value, vpp·tanh(T/4tau), caught it.
+
+## Deglitch at the crossings
+
+The crossings' rerun of eafec6f (runs/crossings.log) found two faults of the
+delay block that CI's three corners do not show. A deglitch that senses the
+fall of its filter instead of its rise mends both at the crossings, but it
+is not kept: with it the ripup bench stops at typical on a 3.135 V rail.
+The figures below come from the delay, cycle and other benches (bandgap core
+extracted, the other blocks from their schematics) and from copies of single
+runs that save the block's inner nodes, all in runs/deglitch.log.
+
+- **A 1 us dip from 3.6 V to 2.6 V does not assert RESET_N at ff_wcs** (ff,
+  3.6 V, 125 C, wcs passives; cycle bench, five events of six). COK falls
+  0.7 us after the rail reaches 2.6 V (VTAP's filter is slowest with wcs
+  resistors) and rises 0.2 us after the rail is back, so it is low for only
+  0.51 us (400.80 to 401.31 us). The deglitch of the delay bench is 0.414 us
+  there, but that figure is taken on a steady rail. In the dip, f charges
+  towards a 2.6 V rail for the first 0.25 us, then the rail's return lifts
+  VTH+ (0.6 vdd) from 1.6 V to 2.2 V, away from f. f reaches 2.15 V as COK
+  rises and the Schmitt does not flip. A smaller C_f in the old circuit
+  only just passes (gd falls 2 ns before COK rises with 1.7 pF, 46 ns with
+  1.5 pF).
+- Candidate fix: f rests at the rail and is pulled down through the RC by
+  ga = AND(cok, dok, bgok), one inverter after the NAND. The Schmitt reads
+  f's fall to VTH- (0.3 vdd), its output becomes gdn, and gd and good are
+  inverters of gdn. A rail coming back from a dip then lifts VTH- towards a
+  falling f. Three sizings were tried. (1) C_f 1.67 pF, for the old deglitch
+  at 1.2 RC: the cycle at ff_wcs counts six events, gd falling 0.11 us
+  before COK rises, and the train leaves VCAP within 4 uV at all seven
+  crossings, but the deglitch grows to 0.33-0.50 us (0.50 us at ff_wcs),
+  because VTH- is under 0.3 vdd at ff and 125 C. (2) xs6 at 0.5u/3u to raise
+  VTH-: 0.29 and 0.45 us at ss_bcs and ff_wcs, dropped to leave the
+  Schmitt's thresholds alone. (3) C_f 1.39 pF: 0.27 and 0.42 us, six events
+  at ff_wcs, the train within 3 uV. The model bench's deglitch (2.85 V rail)
+  moves from 0.427 to 0.345 us at typical, 0.517 to 0.404 us at slow_cold
+  and 0.353 to 0.296 us at fast_hot.
+- **With the candidate, the whole-circuit benches stop at the end of
+  blanking.** f now rises through VTH+ when GOOD first rises, where the old
+  circuit crossed VTH- instead. The ripple bench stopped at typical, 100 kHz,
+  27 C (timestep too small at 65.79 us). 6 fF of cap_cmim on each of the
+  Schmitt's stack nodes s1 and s4 cured that run, and with them every row
+  held at the three corners on the delay, step, dip, sag, ripple, cycle,
+  between and trip benches (trip at the corner's own temperature), except
+  that the ripup run at typical, 3.135 V stopped at 65.88 us. 30 fF on gdn
+  as well cures that run on its own, but the regression was not rerun with
+  it, and each of these capacitors so far has moved the stop rather than
+  removed it. Not kept for that reason.
+- **A train of 50 COK pulses of 100 ns at 1 MHz empties VCAP at ss_bcs**
+  (ss, 3.135 V, -40 C, bcs passives; delay bench, vcap_drop_mv 3136). Neither
+  the filter nor VCAP ratchets. f peaks at 0.88 V in every period, under the
+  Schmitt's 1.97 V, and gd never moves. In the seventh period the discharge
+  latch (q, qb) flips to its set state within one 2 ns time step, which
+  follows a rejected step. ngspice starts its next Newton iteration from the
+  rejected solution, and a latch with two stable states can converge to the
+  other one. The same run with a 10 ns maximum step, or with trtol 1, reads
+  2 uV, while 1 fF on every node does not change it. It shows only at ss_bcs
+  because that is where this run's time steps fall. The circuit needs no
+  fix for it, and the bench may change only for new figures. A reset with
+  no movement of gd or gdn should be read as this artefact in any bench.
