@@ -205,12 +205,11 @@ plot-layout: layout
 .PHONY: deglitch-crossings
 deglitch-crossings: layout
 	@mkdir -p runs
-	{ date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
+	{ $(SWEEP_HEAD); \
 	  for bench in delay cycle; do \
-	    cmd="signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/deglitch-crossings/$$bench -j $(JOBS)"; \
-	    echo "== $$cmd"; time $$cmd || status=1; \
+	    run signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/deglitch-crossings/$$bench -j $(JOBS); \
 	  done; \
 	  for corner in $$(echo $(CROSSING_CORNERS) | tr , ' '); do \
-	    echo "delay $$corner: $$(grep -hE '^(glitch_ok|vcap_drop_mv|deglitch_us|assert_us) =' build/deglitch-crossings/delay/spec/delay/$$corner/run.log | tr '\n' ' ')"; \
+	    echo "delay $$corner: $$(grep -hE '^(glitch_ok|vcap_drop_mv|assert_us) =' build/deglitch-crossings/delay/spec/delay/$$corner/run.log | tr '\n' ' ')"; \
 	  done; \
-	  echo "exit status $$status"; exit $$status; } 2>&1 | tee runs/deglitch-crossings.log
+	  $(SWEEP_TAIL); } 2>&1 | tee runs/deglitch-crossings.log
