@@ -52,8 +52,8 @@ core_ptat_gain).
 ## Results
 
 The figures below were simulated in ngspice 45 by `signoff run
-signoff/estrix.toml` in the CI run of 2026-12-22 on a fresh clone of commit
-aeb671b (the run of dde3b27 gave the same table). The bandgap core is simulated from its extracted layout
+signoff/estrix.toml` in the CI run of 2026-12-23 on a fresh clone of commit
+1807de3. The bandgap core is simulated from its extracted layout
 (capacitance only, with the schematic's selft=0 restored) and every other
 block from its schematic. The runs cover the three corners of the locked
 limits (typical: tt, 3.3 V, 27 C; slow_cold: ss, wcs passives and npn,
@@ -77,15 +77,16 @@ the drawn core alone (SIGNOFF PASS).
 | pre-regulator loop: phase, gain margin | >= 45 deg, >= 10 dB | 62-79 deg, 54-59 dB | met |
 | core amplifier loop: phase, gain margin | >= 45 deg, >= 10 dB | 70.3-71.2 deg, 18.1-18.6 dB | met |
 | bandgap started at release, both ramps | <= 1% | <= 0.19% | met |
-| model against transistors | <= 10 mV | model not built yet | pending |
+| model against transistors, falling trip | <= 10 mV | 0.53-0.75 mV | met |
 | reference PSRR at 100 kHz (stretch; extracted core) | >= 45 dB | 59.5-60.2 dB | printed |
-| 3-sigma trip spread, 1000 model samples (stretch) | <= 2% | model not built yet | pending |
+| 3-sigma trip spread, 1000 model samples (stretch) | <= 2% | 1.40-1.78% | printed |
 
 The project's own rows (signoff/estrix.toml), from the same run:
 
 | row | limit | result, core extracted |
 |---|---|---|
 | falling trip, 30 mismatch samples at slow_cold and at fast_hot | 2.765-2.935 V | 2.803-2.889 V |
+| model's mean ± 3 sigma of the falling trip, 1000 samples | 2.765-2.935 V | 2.793-2.907 V |
 | release after dips of 0.4 to 3 us that asserted reset | 30-200 us | 48-107 us |
 | RESET_N on rails ramped in 1-30 us to 2.90 and 2.93 V and held | <= 0.3 V | <= 0.021 V |
 | release under 100 kHz ripple from power-up; RESET_N after it | 30-200 us; >= 2.31 V | 77-168 us; >= 3.00 V |
