@@ -429,3 +429,86 @@ bench at the corner (falling trip only) and prints the difference.
   started each half from twice the filter's swing instead of from the other
   extreme, which deepened VTAP's low level at 10 MHz by six times. A unit
   test with the known peak-to-peak value, vpp·tanh(T/4tau), caught it.
+
+## Bandgap start-up at -40 C and at low rails
+
+The experiments below ran on the bandgap alone with the bandgap bench's
+loads, on slow ramps of the rail up and down and from operating points
+(decks not in the repository; runs/startup-experiment.log gives the source,
+the corners and every figure). The signoff benches on the headroom kick are
+in runs/startup-signoff.log. The kick is not kept in ip/preg.spice yet,
+because the bgstart bench stopped with it (last item); the two rows stay in
+signoff/pending.
+
+- **The half-started state.** At ff, -40 C with the rail held at 2.0 V,
+  VREF sat at 0.739 V, VREG at 0.822 V and vg at 0.055 V. The core
+  amplifier had no headroom: its tail sat at VREG and its input pair had
+  0.14 V of Vsg, so nothing drove vg and the mirror ran fully on at 106 nA a
+  unit, a quarter of its started current. The pre-regulator's tail, mirrored
+  from the core, gave 105 nA, whose drop across Rc (0.1 V) left the pass in
+  triode at a Vsd of 0.1 V. The pass then gave 1.87 uA, 18 times the diode's
+  current instead of 40, which is what the core, the sinks and the divider
+  drew at 0.82 V. The start-up's sense saw vru at 0.739 V, above its
+  threshold at ff, -40 C (0.68 V against the 30 nA that the pull-up gives at
+  a 2 V rail), so s stayed at 0.04 V and no kick ran; the pull-up grows with
+  the rail, and the sense let go only at 2.55-2.65 V. From that state's node
+  voltages the operating point converges to it at 2.0 V and 2.4 V (VREF
+  0.678 and 0.717 V). At typical, -40 C a 30 ms ramp held it up to 2.34 V.
+  Proposed fix (preg, not kept): a headroom kick. xhs, a 0.3u/4u PMOS behind a 0.3u/400u
+  limiter, compares VREG with the filtered VREF; while VREG is less than
+  about a PMOS threshold above VREF (under 0.3 V in every half-started
+  state, over 1 V when started), a 1/80 copy of d1's current lifts node lift
+  and xkh pulls kick down, so the pass turns fully on and VREG rises until
+  the core amplifier takes over. In dropout, below a 2 V rail, the kick only
+  lowers the pass's Vsd (0.9 uA at a 1.5 V rail, ff, -40 C). Started, lift
+  sits at 1-5 mV and the sense draws 15-19 nA from VREG. With the copy at
+  1/40 of d1 no half-started point remained on ramps of 100 us to 100 ms
+  at ffcold, ttcold, sscold, tt, ffhot and ffbcs_ss; with the committed 1/80
+  the six ramps rerun (1 to 100 ms) give the same. The operating point from
+  the half-started voltages now comes back to VREF = 1.0369 V at 2.0, 2.4,
+  3.0 and 3.6 V.
+- **Low-rail relaxation on slow ramps, cause.** At a 0.85-1.05 V rail the
+  sense ends the kicks once vru passes about 0.65 V, but there the
+  pre-regulator cannot hold the pass on alone (its tail is about 30 nA and
+  the pass needs 0.74 V of Vsg). When xk1 let go, kick rose, the pass current
+  fell from 0.97 uA to 0.05 uA within 40 us, VREG fell from 0.85 V to
+  0.13 V, Cc pulled vg to -0.37 V, and vru decayed for about 0.3 ms until the
+  sense fired the kicks again (ff, -40 C, 10 ms ramp). The headroom kick
+  holds the pass on at these rails as well, when strong enough.
+- **Attempt: the headroom kick in bgstart, sensing vru.** A 0.5u/40u PMOS
+  from VREG with its gate on vru against a 1/16 copy of a core-mirror unit,
+  and a 1u/5u kick. The copy outran the sense in the started state at a 2 V
+  rail, so the kick stayed on and pulled kick under the pair's tail node:
+  4.8 uA flowed back through the pre-regulator's pair (rail current 13.9 uA
+  instead of 9.1 uA). Resized (mirror x4, copy 1/64, sense 0.5u/80u, kick
+  1u/10u) it started every ramp, but the sense's 40 um2 gate coupled
+  VREG's ripple onto vru: reference PSRR fell from 60.2 to 55.9 dB at
+  100 kHz and from 52.9 to 45.2 dB at 1 MHz (typical), and the brown-out
+  overshoot rose from 3.27% to 4.31% (brownout bench, typical, 1 us edges).
+  Dropped for the version in preg.
+- **Attempt: the kick at 0.5u/40u** left the low-rail relaxation (one VREG
+  collapse on the 10 ms ramp at ff, -40 C); 1u/10u removed it.
+- **Attempt: the sense in preg on the filtered VREF at 0.5u/40u** still cost
+  3 dB (57.0 and 46.2 dB). The 0.3u/4u gate behind the 0.3u/400u limiter
+  gives 60.1 and 53.2 dB (typical, experiment deck with the psrr bench's
+  source and loads).
+- **ngspice stopped with "timestep too small" where lift snaps** (rails of
+  1.88-1.99 V, up or down, 5 us maximum step, in 3 of 24 ramps). Lift
+  switches with positive feedback, because the kick raises d1's current
+  and so the copy that lifts it. Tried: 54 fF on lift (1 stop, ffbcs_ss
+  3 ms), 0.2 pF (1 stop, sscold 1 ms). Fix: 0.2 pF and the copy at 1/80 of d1
+  instead of 1/40; the four failing ramps converge. The cost is a weaker
+  hold at the lowest rails: one VREG collapse remains at a 0.92 V rail on
+  the 10 ms ramp at ff, -40 C (none at 100 ms; seven before the fix).
+- **Not kept: the bgstart bench stopped with the headroom kick.** At
+  typical every row of the bandgap, ramp, brownout, stab_preg, stab_core,
+  psrr, cycle and trip benches held (VREF overshoot after the brown-out
+  3.29%, preg phase margin 65.7 deg, PSRR 60.1 dB at 100 kHz), the bandgap
+  bench at ff_cold gave V_bg_valid 1.414 V (was 2.65 V) and the ramp bench at
+  ff_cold on a 10 ms ramp released RESET_N 75.2 us after the rising trip
+  with VREF 0.004% off (was released 1.28 ms early, 27.7% off). The bgstart
+  bench at typical stopped with "timestep too small" at 2.69 ms in its
+  10 ms copy, at a 0.89 V rail, where the remaining low-rail collapse of
+  VREG sits (5 us maximum step). Slow_cold and fast_hot were not run. Next
+  step: hold lift at the lowest rails without the snap, for instance a pull-up
+  of lift that does not grow with the kick's own current.
