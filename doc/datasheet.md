@@ -211,7 +211,10 @@ defined there either.
   on 10 ms and 100 ms ramps the bandgap relaxes at a rail of 0.85-1.05 V,
   below the specified range. The half-started state is also a DC solution on
   a full rail at slow_cold and at typical, -40 C. CI's corners do not reach
-  these cases.
+  these cases. The causes are known and three fixes of each were tried, each
+  failing elsewhere (design notes, Deglitch at the crossings and Bandgap
+  start-up at -40 C and at low rails); the glitch train is a simulator
+  artefact of one run, not a fault of the circuit.
 - **Layout.** Only the bandgap core is drawn, checked (DRC, LVS) and
   extracted. Every other block is simulated from its schematic with the
   junction areas and wire loads that signoff estimates; their parasitics and
