@@ -18,7 +18,8 @@ is sg13_hv, the resistors are rppd and the capacitors cap_cmim.
 Features:
 - falling trip 2.85 V ±3%, untrimmed, with 104-109 mV of hysteresis
 - release delay 45-176 us after the rising trip
-- reset held from a 1.2 V rail upward on ramps from 1 us to 100 ms
+- reset held from a 1.2 V rail upward on ramps from 1 us to 100 ms at the
+  three sign-off corners (a slow ramp at ff, -40 C is not: see below)
 - no false reset under 300 mV peak-to-peak square ripple on 3.3 V at
   100 kHz and 1 MHz
 - assertion within 2 us of a 1 us step from 3.3 V to 2.6 V
@@ -85,9 +86,9 @@ runs/trip-mismatch.log (`make trip-mismatch`).
 | falling trip V_TF | rail falling at 0.5 V/ms, -40, 27 and 125 C | 2.842 | 2.854 | 2.874 | V | transistors, CI |
 | falling trip, mismatch | 30 samples at each corner | 2.803 | | 2.889 | V | transistors, mismatch |
 | falling trip, sigma | 30 samples at each corner | 11.8 | 12.9 | 14.6 | mV | transistors, mismatch |
-| falling trip, 3 sigma | 10,000 model samples at each corner | 1.19 | 1.32 | 1.52 | % | model, sweep |
+| falling trip, 3 sigma | 10,000 model samples at each corner | 1.18 | 1.32 | 1.51 | % | model, sweep |
 | falling trip, mean ± 3 sigma | 10,000 model samples at each corner | 2.800 | | 2.902 | V | model, sweep |
-| model against transistors | falling trip at each corner | | 0.68 | 0.75 | mV | model, sweep |
+| model against transistors | falling trip at each corner | 0.53 | 0.68 | 0.75 | mV | model, sweep |
 | rising trip V_TR | as V_TF | 2.945 | 2.961 | 2.980 | V | transistors, CI |
 | hysteresis V_TR - V_TF | as V_TF | 103.6 | 107.0 | 108.8 | mV | transistors, CI |
 | release delay | after the rail passes V_TR, 10 us and 500 us ramps | 44.7 | 73.9 | 175.6 | us | transistors, CI |
@@ -98,7 +99,7 @@ runs/trip-mismatch.log (`make trip-mismatch`).
 | reference VREF | 2.85 V rail | 1.0346 | 1.0400 | 1.0437 | V | extracted core, sweep |
 | reference PSRR | 100 kHz, rail at the corner's VDD | 59.5 | | 60.2 | dB | extracted core, CI |
 | detector threshold V_DET | DOK rising | 2.43 | 2.56 | 2.56 | V | schematic, CI |
-| noise at the comparator input | 1 Hz to 1/(2 deglitch), estimate from .noise | 131 | 158 | 195 | uV rms | model, sweep |
+| noise at the comparator input | 1 Hz to 1/(2 deglitch), estimate from .noise | 125 | 151 | 185 | uV rms | model, sweep |
 
 ## Typical curves
 
@@ -177,7 +178,7 @@ the printed precision on a 3.3 V mean for 100-500 mVpp from 10 kHz to 10 MHz
 at every corner. On a 3.135 V mean it is still zero at 400 mVpp, but at
 500 mVpp (a low level of 2.885 V) 0.4-9% of parts reset at 10 kHz and
 100 kHz, most at slow_cold. Keep the ripple's low level
-above 2.935 V with a few millivolts to spare for noise (0.4-0.5 mV rms at
+above 2.935 V with a few millivolts to spare for noise (0.3-0.5 mV rms at
 the rail, model).
 
 ### Supply ramps
