@@ -146,38 +146,23 @@ model-sweep: layout
 	  $(SWEEP_TAIL); } 2>&1 | tee runs/model-sweep.log
 
 # Datasheet curves: each sweep writes its log and its table in runs/, from
-# its own run folders only (emptied first). Every corner runs even when one
-# fails, and the target fails at the end if any did.
-# SWEEP_HEAD opens a sweep's log and defines run: echo, time, keep the status.
-SWEEP_HEAD = date -u +'run on %Y-%m-%d %H:%M UTC'; echo "sources: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!runs' || echo ', with changes not committed')"; status=0; export TIMEFORMAT='$(TIMEFORMAT)'; \
-	  run() { echo "== $$*"; time "$$@" || status=1; }
-
-trip-temp: layout
-	@mkdir -p runs; rm -rf build/trip-temp
-	{ $(SWEEP_HEAD); \
-	  for corner in $(SWEEP_CORNERS); do \
-	    run signoff sim signoff/estrix.toml trip --corner $$corner --at temp=$(TEMPS) --samples 0 --out build/trip-temp/$$corner -j $(JOBS); \
+# its own run folders only (emptied first).
+# A datasheet sweep: one bench at the three corners, then its table in runs/
+# from benches/sweeps.py. $(1) the target and table, $(2) the bench, $(3) its
+# --at arguments.
+define corner_sweep
+$(1): layout
+	@mkdir -p runs; rm -rf build/$(1)
+	{ $$(SWEEP_HEAD); \
+	  for corner in $$(SWEEP_CORNERS); do \
+	    run signoff sim signoff/estrix.toml $(2) --corner $$$$corner $(3) --samples 0 --out build/$(1)/$$$$corner -j $$(JOBS); \
 	  done; \
-	  $(PYTHON) benches/sweeps.py trip-temp build/trip-temp runs/trip-temp.csv || status=1; \
-	  $(SWEEP_TAIL); } 2>&1 | tee runs/trip-temp.log
-
-release-temp: layout
-	@mkdir -p runs; rm -rf build/release-temp
-	{ $(SWEEP_HEAD); \
-	  for corner in $(SWEEP_CORNERS); do \
-	    run signoff sim signoff/estrix.toml ramp --corner $$corner --at tramp=500u --at vdd=3.3 --at temp=$(TEMPS) --samples 0 --out build/release-temp/$$corner -j $(JOBS); \
-	  done; \
-	  $(PYTHON) benches/sweeps.py release-temp build/release-temp runs/release-temp.csv || status=1; \
-	  $(SWEEP_TAIL); } 2>&1 | tee runs/release-temp.log
-
-iq-rail: layout
-	@mkdir -p runs; rm -rf build/iq-rail
-	{ $(SWEEP_HEAD); \
-	  for corner in $(SWEEP_CORNERS); do \
-	    run signoff sim signoff/estrix.toml iq_rail --corner $$corner --samples 0 --out build/iq-rail/$$corner -j $(JOBS); \
-	  done; \
-	  $(PYTHON) benches/sweeps.py iq-rail build/iq-rail runs/iq-rail.csv || status=1; \
-	  $(SWEEP_TAIL); } 2>&1 | tee runs/iq-rail.log
+	  $$(PYTHON) benches/sweeps.py $(1) build/$(1) runs/$(1).csv || status=1; \
+	  $$(SWEEP_TAIL); } 2>&1 | tee runs/$(1).log
+endef
+$(eval $(call corner_sweep,trip-temp,trip,--at temp=$(TEMPS)))
+$(eval $(call corner_sweep,release-temp,ramp,--at tramp=500u --at vdd=3.3 --at temp=$(TEMPS)))
+$(eval $(call corner_sweep,iq-rail,iq_rail,))
 
 # The dip levels follow each corner's falling trip in runs/trip-temp.csv, at
 # the corner's own temperature.
