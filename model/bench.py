@@ -100,10 +100,13 @@ def blocks(c, rate):
     found["temp_c"] = temp[:, 0].tolist()
     found["vref_temp_v"] = temp[:, 1].tolist()
     found["k_f_temp"] = (temp[:, 3] / TRIP_NOMINAL).tolist()
-    for part, column in (("vref", "model_noise_vref.data"), ("tap", "model_noise_tap.data")):
-        spectrum = spice.table(d / column, 2)
-        found[f"noise_freq"] = spectrum[:, 0].tolist()
-        found[f"noise_{part}"] = spectrum[:, 1].tolist()
+    vref_noise = spice.table(d / "model_noise_vref.data", 2)
+    tap_noise = spice.table(d / "model_noise_tap.data", 2)
+    if vref_noise.shape != tap_noise.shape or not np.allclose(vref_noise[:, 0], tap_noise[:, 0], rtol=1e-6):
+        raise spice.SimulationError("VREF's and VTAP's noise are on other frequencies")
+    found["noise_freq"] = vref_noise[:, 0].tolist()
+    found["noise_vref"] = vref_noise[:, 1].tolist()
+    found["noise_tap"] = tap_noise[:, 1].tolist()
 
     comp = simulate("model_comp", c["header"], c["netlist"], d,
                     {"vrail": TRIP_NOMINAL, "vref": found["vref_v"],
@@ -111,7 +114,7 @@ def blocks(c, rate):
                     ["vos_fall_mv", "vos_rise_mv", "vos_ramp_mv"])
     found.update(comp)
     spectrum = spice.table(d / "model_noise_comp.data", 2)
-    if not np.allclose(spectrum[:, 0], found["noise_freq"], rtol=1e-6):
+    if spectrum.shape != vref_noise.shape or not np.allclose(spectrum[:, 0], found["noise_freq"], rtol=1e-6):
         raise spice.SimulationError("the comparator's noise is on other frequencies")
     found["noise_comp"] = spectrum[:, 1].tolist()
 
