@@ -53,7 +53,7 @@ core_ptat_gain).
 
 The figures below were simulated in ngspice 45 by `signoff run
 signoff/estrix.toml` in the CI run of 2026-12-23 on a fresh clone of commit
-9d8825c (the run of 1807de3 gave the same table). The bandgap core is simulated from its extracted layout
+a54da1d (the runs of 9d8825c and 1807de3 gave the same table). The bandgap core is simulated from its extracted layout
 (capacitance only, with the schematic's selft=0 restored) and every other
 block from its schematic. The runs cover the three corners of the locked
 limits (typical: tt, 3.3 V, 27 C; slow_cold: ss, wcs passives and npn,
