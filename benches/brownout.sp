@@ -1,27 +1,29 @@
 Estrix brown-out bench: the rail sinks to 1.5 V and returns
-* The rail ramps from 0 V to {vdd} in 20 us and reset is released. At 400 us
-* it falls to 1.5 V in {tedge}, stays there 100 us, and returns to {vdd} in
-* {tedge}. At 1.5 V the bandgap still holds VREF, so the return is the case
+* The run starts released from the DC operating point at {vdd}, which the
+* control block checks. At 20 us the rail falls to 1.5 V in {tedge}, stays
+* there 100 us, and returns to {vdd} in {tedge}. At 1.5 V the bandgap still holds VREF, so the return is the case
 * in which the start-up kicks must stay off.
 .include ip/bandgap.spice
 .include ip/estrix.spice
+.include benches/released.inc
 
-.param tdown = 400u
+.param tdown = 20u
 .param tup = {tdown + tedge + 100u}
 .param tback = {tup + tedge}
 .param tend = {tback + 400u}
-vsup vsrc 0 pwl(0 0 20u {vdd} {tdown} {vdd} {tdown + tedge} 1.5 {tup} 1.5 {tback} {vdd} {tend} {vdd})
+vsup vsrc 0 pwl(0 {vdd} {tdown} {vdd} {tdown + tedge} 1.5 {tup} 1.5 {tback} {vdd} {tend} {vdd})
 rsrc vsrc vdd 1
 xdut vdd 0 rst estrix
 rpu vdd rst 100k
 cl rst 0 20p
 
 * parameter probes
+vp_tdown p_tdown 0 {tdown}
 vp_low p_low 0 {tdown + tedge}
 vp_tup p_tup 0 {tup}
 vp_tback p_tback 0 {tback}
 vp_tend p_tend 0 {tend}
-.save v(vdd) v(rst) v(xdut.vref) v(xdut.vtap) v(xdut.cok) v(p_low) v(p_tup) v(p_tback) v(p_tend)
+.save v(vdd) v(rst) v(xdut.vref) v(xdut.vtap) v(xdut.cok) v(p_tdown) v(p_low) v(p_tup) v(p_tback) v(p_tend)
 * time-step breakpoints only, 0.1 us apart from the return through GOOD's rise
 * Without them ngspice stops with "timestep too small" at GOOD's edge in some
 * runs; a finer maximum step everywhere would cost several times the run.
@@ -35,13 +37,27 @@ rtick tick 0 1meg
 
 .control
 run
+let tdown = v(p_tdown)[0]
 let tlow = v(p_low)[0]
 let tup = v(p_tup)[0]
 let tback = v(p_tback)[0]
 let tend = v(p_tend)[0]
 
+* start from the operating point: settled and released
+let tpre = tdown - 1u
+meas tran vref_before find v(xdut.vref) at=$&tpre
+let start_err_pct = 100*abs(v(xdut.vref)[0] - vref_before)/vref_before
+echo "start_err_pct = $&start_err_pct"
+if start_err_pct gt 0.5
+  echo "no figures: VREF at t = 0 is off its settled value"
+  quit 1
+end
+if v(rst)[0] lt 0.9*v(vdd)[0]
+  echo "no figures: RESET_N is not released at t = 0"
+  quit 1
+end
+
 * VREF overshoot on the return
-meas tran vref_before find v(xdut.vref) at=395u
 meas tran vref_peak max v(xdut.vref) from=$&tup to=$&tend
 let vref_over_pct = 100*(vref_peak - vref_before)/vref_before
 

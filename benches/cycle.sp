@@ -19,6 +19,7 @@ cl rst 0 20p
 * 1 fF on every node: without it the runs at ff, -40 C and at ff with wcs
 * passives stopped with "timestep too small" on the ramp to 0 V
 .option cshunt=1e-15
+.save v(vdd) v(rst) v(xdut.cok)
 .tran 0.1u 2350u 0 0.5u
 
 .control

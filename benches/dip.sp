@@ -14,6 +14,7 @@ rsrc vsrc vdd 1
 xdut vdd 0 rst estrix
 rpu vdd rst 100k
 cl rst 0 20p
+.save v(vdd) v(rst) v(xdut.cok)
 .tran 0.1u 2100u 0 0.5u
 
 .control

@@ -8,6 +8,7 @@ vmeas vdd vddip 0                      ; the IP's current, pull-up excluded
 xdut vddip 0 rst estrix
 rpu vdd rst 100k
 cl rst 0 20p
+.save v(rst) i(vmeas)
 .tran 0.2u 400u 0 1u
 
 .control

@@ -1,15 +1,18 @@
 Estrix ripple bench: no false reset under square ripple on the rail
-* The rail rises to {vdd} in 20 us and carries 300 mV peak-to-peak square
-* ripple with 10 ns edges from then on; the part releases under it by 250 us
-* and is watched for 22 periods or 120 us, whichever is longer.
+* The run starts released from the DC operating point at {vdd} (the start-up
+* rows show it to be the only one from a 1.5 V rail up; the control block
+* checks VREF and RESET_N at t = 0). After 10 us the rail carries 300 mV
+* peak-to-peak square ripple with 10 ns edges, watched for 22 periods or
+* 200 us, whichever is longer. The power-up under ripple is the ripup bench's.
 .include ip/bandgap.spice
 .include ip/estrix.spice
+.include benches/released.inc
 
-.param tr0 = 250u
-.param tend = {tr0 + max(120u, 22/fripple)}
-vsup vsrc vmid pwl(0 0 20u {vdd} {tend} {vdd})
-vrip1 vmid vm2 pulse(0 0.15 20u 10n 10n 1 2)
-vrip2 vm2 0 pulse(0 -0.3 {20u + 0.5/fripple} 10n 10n {0.5/fripple - 10n} {1/fripple})
+.param tr0 = 10u
+.param tend = {tr0 + max(200u, 22/fripple)}
+vsup vsrc vmid pwl(0 {vdd} {tend} {vdd})
+vrip1 vmid vm2 pulse(0 0.15 {tr0} 10n 10n 1 2)
+vrip2 vm2 0 pulse(0 -0.3 {tr0 + 0.5/fripple} 10n 10n {0.5/fripple - 10n} {1/fripple})
 rsrc vsrc vdd 1
 xdut vdd 0 rst estrix
 rpu vdd rst 100k
@@ -23,21 +26,17 @@ vp_tend p_tend 0 {tend}
 .option chgtol=1e-14
 
 * step pacer, off the circuit, as in the trip bench: a 250 kHz sine across
-* 1 pF while the blanking comparator decides, while the deglitch filter's f
-* or VCAP crosses a Schmitt threshold, and in the first 40 us; with 1 fF on
-* every node. Without them a few runs stopped at the end of blanking.
+* 1 pF while the deglitch filter's f or VCAP crosses a Schmitt threshold;
+* with 1 fF on every node
 .param fpace = 250k
-bwin_i 0 win i = 1f*(min(1, near(v(xdut.xdly.cb) - v(xdut.xdly.vt), 15m) + band(v(xdut.xdly.f)/v(vdd), 0.2, 0.8) + band(v(xdut.vcap)/v(vdd), 0.55, 0.72) + 0.5*(1 + tanh((40u - time)/1u))) - v(win))/1u
+bwin_i 0 win i = 1f*(min(1, band(v(xdut.xdly.f)/v(vdd), 0.2, 0.8) + band(v(xdut.vcap)/v(vdd), 0.55, 0.72)) - v(win))/1u
 cwin win 0 1f
 bpace pace 0 v = v(win)*sin(2*pi*fpace*time)
 cpace pace 0 1p
-.func near(d, w) = 0.5*(1 - tanh((abs(d) - w)/(w/4)))
 .func band(x, lo, hi) = 0.25*(1 + tanh((x - lo)/0.005))*(1 + tanh((hi - x)/0.005))
 .option cshunt=1e-15
-* gmin 1e-10 (70 pA across a junction at 0.7 V, far under any bias here):
-* with it the end of blanking no longer stops ngspice in any run
-.option gmin=1e-10
-.save v(rst) v(xdut.vcap) v(p_tr0) v(p_tend)
+
+.save v(vdd) v(rst) v(xdut.vref) v(xdut.vcap) v(p_tr0) v(p_tend)
 .tran 5n {tend} 0 0.25u
 
 .control
@@ -45,6 +44,23 @@ run
 let tr0 = v(p_tr0)[0]
 let tend = v(p_tend)[0]
 let tpre = tr0 - 1u
+
+* start from the operating point: settled and released
+let vref0 = v(xdut.vref)[0]
+let rst0 = v(rst)[0]
+let vdd0 = v(vdd)[0]
+meas tran vref_pre find v(xdut.vref) at=$&tpre
+let start_err_pct = 100*abs(vref0 - vref_pre)/vref_pre
+echo "start_err_pct = $&start_err_pct"
+if start_err_pct gt 0.5
+  echo "no figures: VREF at t = 0 is off its settled value"
+  quit 1
+end
+if rst0 lt 0.9*vdd0
+  echo "no figures: RESET_N is not released at t = 0"
+  quit 1
+end
+
 meas tran rst_before_v find v(rst) at=$&tpre
 meas tran vcap_before_v find v(xdut.vcap) at=$&tpre
 meas tran rst_min_v min v(rst) from=$&tr0 to=$&tend

@@ -86,7 +86,7 @@ def assemble(deck, header, netlist, params=None, samples=None):
     """A runnable deck: title, corner header, cells, then the deck with absolute includes."""
     text = Path(deck).read_text()
     title, _, body = text.partition("\n")
-    body = re.sub(r"^\.include\s+(ip/\S+)", lambda m: f".include {ROOT / m.group(1)}", body, flags=re.M)
+    body = re.sub(r"^\.include\s+((?:ip|benches)/\S+)", lambda m: f".include {ROOT / m.group(1)}", body, flags=re.M)
     body = set_params(body, params or {})
     if samples is not None:
         body = repeat(body, samples)

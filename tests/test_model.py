@@ -200,6 +200,18 @@ def test_params_and_repeat():
     assert spice.repeat(body, 2) == ".param vrail = 2.85\nx1 a1 b comp\nx2 a2 b comp\n* a comment with @\n"
 
 
+def test_assemble_makes_project_includes_absolute(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include ip/estrix.spice\n.include benches/released.inc\n"
+                    ".include other/x.lib\n.param rise = 1\n")
+    text = spice.assemble(deck, "/h.spice", "/n.spice", {"rise": 0})
+    assert text.startswith("title\n.include /h.spice\n.include /n.spice\n")
+    assert f".include {spice.ROOT / 'ip/estrix.spice'}\n" in text
+    assert f".include {spice.ROOT / 'benches/released.inc'}\n" in text
+    assert ".include other/x.lib\n" in text
+    assert ".param rise = 0\n" in text
+
+
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_run_raises_on_a_failed_simulation(tmp_path):
     with pytest.raises(spice.SimulationError):
