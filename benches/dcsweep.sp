@@ -53,11 +53,12 @@ set vs_vdd = "$&vs_vdd"
 echo "vref_started = $vs_top"
 echo "vref_vdd_started = $vs_vdd"
 
-* At the project's reltol of 1e-4 the up sweep accepts points 1-3% low near
-* the started state that are no DC solution: an operating point from their
-* node voltages, and a transient from them, both return to the started state
-* within 50 us. The sweeps run at 1e-5.
-option reltol=1e-5
+* At the project's tolerances the up sweep accepts points 1-3% low near the
+* started state that are no DC solution: an operating point from their node
+* voltages, and a transient from them, both return to the started state
+* within 50 us. The core runs on tens of nanoamperes, so the up sweep
+* tightens both tolerances.
+option reltol=1e-5 abstol=1e-15
 
 * up from 0 V, 361 points, each from the last
 dc vs 0 3.6 0.01
@@ -69,10 +70,11 @@ if n ne 361
 end
 
 * down from 3.6 V, its first point seeded with the started state
+* Reset drops the tighter tolerances, so the down sweep runs at the project's.
+* With them it stopped at a 0.49 V rail at typical, 125 C.
 alterparam ns_vref = $vs_top
 alterparam ns_vreg = $vg_top
 reset
-option reltol=1e-5
 dc vs 3.6 0 -0.01
 set down = $curplot
 let n = length(v(vdd))
