@@ -71,7 +71,7 @@ end
 
 * down from 3.6 V, its first point seeded with the started state
 * Reset drops the tighter tolerances, so the down sweep runs at the project's.
-* With them it stopped at a 0.49 V rail at typical, 125 C.
+* At the tighter ones it stopped at a 0.49 V rail at typical, 125 C.
 alterparam ns_vref = $vs_top
 alterparam ns_vreg = $vg_top
 reset
