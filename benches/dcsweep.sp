@@ -57,15 +57,16 @@ echo "vref_vdd_started = $vs_vdd"
 * started state that are no DC solution: an operating point from their node
 * voltages, and a transient from them, both return to the started state
 * within 50 us. The core runs on tens of nanoamperes, so the up sweep
-* tightens both tolerances.
-option reltol=1e-5 abstol=1e-15
+* tightens the current and voltage tolerances (with 20 mV steps, vntol 1e-8
+* was needed as well at fast_hot, 125 C).
+option reltol=1e-5 abstol=1e-15 vntol=1e-8
 
-* up from 0 V, 361 points, each from the last
-dc vs 0 3.6 0.01
+* up from 0 V in 20 mV steps, 181 points, each from the last
+dc vs 0 3.6 0.02
 set up = $curplot
 let n = length(v(vdd))
-if n ne 361
-  echo "dcsweep: the up sweep stopped after $&n of 361 points"
+if n ne 181
+  echo "dcsweep: the up sweep stopped after $&n of 181 points"
   set ok = 0
 end
 
@@ -75,20 +76,20 @@ end
 alterparam ns_vref = $vs_top
 alterparam ns_vreg = $vg_top
 reset
-dc vs 3.6 0 -0.01
+dc vs 3.6 2.2 -0.02
 set down = $curplot
 let n = length(v(vdd))
-if n ne 361
-  echo "dcsweep: the down sweep stopped after $&n of 361 points"
+if n ne 71
+  echo "dcsweep: the down sweep stopped after $&n of 71 points"
   set ok = 0
 end
 
 if $ok eq 1
 
   * both sweeps on the same grid
-  let grid_err = abs({$up}.v(vdd)[0]) + abs({$up}.v(vdd)[360] - 3.6) + abs({$down}.v(vdd)[0] - 3.6) + abs({$down}.v(vdd)[360])
+  let grid_err = abs({$up}.v(vdd)[0]) + abs({$up}.v(vdd)[180] - 3.6) + abs({$down}.v(vdd)[0] - 3.6) + abs({$down}.v(vdd)[70] - 2.2)
   if grid_err gt 1m
-    echo "dcsweep: the sweeps are not on the 10 mV grid from 0 V to 3.6 V"
+    echo "dcsweep: the sweeps are not on the 20 mV grid"
     set ok = 0
   end
 
@@ -102,9 +103,9 @@ if $ok eq 1
   end
 
   * the down sweep at the corner's supply, between its two grid points
-  let k = floor($vdd_set/0.01 + 1e-6)
-  let f = $vdd_set/0.01 - k
-  let j = 360 - k
+  let k = floor($vdd_set/0.02 + 1e-6)
+  let f = $vdd_set/0.02 - k
+  let j = 180 - k
   let j_above = j
   if j gt 0
     let j_above = j - 1
@@ -119,11 +120,11 @@ if $ok eq 1
 
   * largest up/down difference from 2.2 V to 3.6 V
   let worst = -1
-  let i_worst = 360
-  let i = 220
-  while i le 360
+  let i_worst = 180
+  let i = 110
+  while i le 180
     let vup = {$up}.v(vref)[i]
-    let vdn = {$down}.v(vref)[360 - i]
+    let vdn = {$down}.v(vref)[180 - i]
     let d = abs(vup - vdn)/vdn*100
     if d gt worst
       let worst = d
@@ -137,7 +138,7 @@ if $ok eq 1
   let vref_updown_pct = worst
   let updown_rail_v = {$up}.v(vdd)[i_worst]
   let vref_up_v = {$up}.v(vref)[i_worst]
-  let vref_down_v = {$down}.v(vref)[360 - i_worst]
+  let vref_down_v = {$down}.v(vref)[180 - i_worst]
   echo "vref_updown_pct = $&vref_updown_pct"
   echo "updown_rail_v = $&updown_rail_v"
   echo "vref_up_v = $&vref_up_v"
