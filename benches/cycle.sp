@@ -16,9 +16,6 @@ rsrc vsrc vdd 1
 xdut vdd 0 rst estrix
 rpu vdd rst 100k
 cl rst 0 20p
-* 1 fF on every node: without it the runs at ff, -40 C and at ff with wcs
-* passives stopped with "timestep too small" on the ramp to 0 V
-.option cshunt=1e-15
 .tran 0.1u 2350u 0 0.5u
 
 .control

@@ -1,13 +1,14 @@
-"""Reset events on Estrix's whole-circuit waveforms (the cycle and dip benches).
+"""Reset events on Estrix's whole-circuit waveforms (the cycle, dip and plain
+benches).
 
-Run by signoff after the deck, as `python3 benches/events.py cycle|dip`; it reads
+Run by signoff after the deck, as `python3 benches/events.py cycle|dip|plain`; it reads
 the table that the deck wrote with ngspice's wrdata (wr_singlescale and
 wr_vecnames set) into $SIGNOFF_DIR/events.txt: a header line, then rows of
 time, v(vdd), v(rst), v(xdut.cok). It prints figures as `name = number` and exits non-zero
 on a missing, short or garbled table, on a table that stops before the stop time
 of the deck's .tran line (run.sp beside it), and on a run in which an expected
-event is absent: one of the cycle's six edges of RESET_N, or one of the dip
-bench's six dips.
+event is absent: one of the cycle's six edges of RESET_N, one of the dip
+bench's six dips, or one of the plain bench's three edges.
 
 RESET_N's state is read with two levels: asserted once it falls below 0.3 V
 (the specification's hold level), released once it rises above half the rail.
@@ -38,6 +39,9 @@ DIPS = 6                # dips in benches/dip.sp
 CYCLE_EVENTS = ["release_powerup", "assert_dip", "release_dip", "assert_slow",
                 "release_slow", "hold_rampdown"]
 CYCLE_EDGES = ["release", "assert", "release", "assert", "release", "assert"]
+PLAIN_EVENTS = ["release_powerup", "assert_fall", "hold_falling", "hold_rising",
+                "release_return"]
+PLAIN_EDGES = ["release", "assert", "release"]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
          "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -282,6 +286,53 @@ def dip_releases(t, vdd, rst, cok):
     return out
 
 
+def plain_events(t, vdd, rst, cok):
+    """The five events of the plain bench, each True only inside its window:
+    release after power-up, assertion on the 1 V/ms fall with the rail inside
+    the falling band, RESET_N below 0.3 V from that assertion down to a 1.2 V
+    rail, below 0.3 V again from a 1.2 V rail on the way back up to the rising
+    band, and release after the return. The three edges must come in that
+    order, and an edge after the last one voids the last event."""
+    edges = reset_edges(t, vdd, rst)
+    times = []
+    for want, (tt, got) in zip(PLAIN_EDGES, edges):
+        if want != got:
+            break
+        times.append(tt)
+    times += [None] * (len(PLAIN_EDGES) - len(times))
+    ok = [False] * 5
+    t12 = crossing(t, vdd, V_VALID, "up")
+    t_lo = crossing(t, vdd, RISE_LO, "up")
+    if t12 is not None and t_lo is not None and times[0] is not None:
+        ok[0] = (held_low(t, vdd, rst, t12, t_lo)
+                 and release_ok(t, vdd, cok, times[0], t12, band=True))
+    if times[1] is not None:
+        ok[1] = FALL_LO <= value_at(t, vdd, times[1]) <= FALL_HI
+        t12d = crossing(t, vdd, V_VALID, "down", times[1])
+        ok[2] = t12d is not None and held_low(t, vdd, rst, times[1], t12d)
+        t12u = None if t12d is None else crossing(t, vdd, V_VALID, "up", t12d)
+        t_lo2 = None if t12u is None else crossing(t, vdd, RISE_LO, "up", t12u)
+        ok[3] = t_lo2 is not None and held_low(t, vdd, rst, t12u, t_lo2)
+        if times[2] is not None and t12u is not None:
+            ok[4] = (len(edges) == len(PLAIN_EDGES)
+                     and release_ok(t, vdd, cok, times[2], t12u, band=True))
+    return ok
+
+
+def plain_report(t, vdd, rst, cok):
+    """Figures of the plain bench as (name, value); EventError if any of its
+    three edges of RESET_N is absent or out of order."""
+    edges = reset_edges(t, vdd, rst)
+    kinds = [k for _, k in edges[:len(PLAIN_EDGES)]]
+    if kinds != PLAIN_EDGES:
+        seen = ", ".join(f"{kind} at {tt * 1e6:.1f} us" for tt, kind in edges)
+        raise EventError(f"RESET_N does not give release, assert, release in order; "
+                         f"edges found: {seen or 'none'}")
+    ok = plain_events(t, vdd, rst, cok)
+    return [(name, int(good)) for name, good in zip(PLAIN_EVENTS, ok)] + [
+        ("events", sum(ok))]
+
+
 def cycle_report(t, vdd, rst, cok):
     """Figures of the cycle bench as (name, value); EventError if any of the six
     edges is absent, so a run that stops short of an event gives no count."""
@@ -321,16 +372,16 @@ def dip_report(t, vdd, rst, cok):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("cycle", "dip"):
-        print("usage: events.py cycle|dip", file=sys.stderr)
+    reports = {"cycle": cycle_report, "dip": dip_report, "plain": plain_report}
+    if len(argv) != 2 or argv[1] not in reports:
+        print("usage: events.py cycle|dip|plain", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     table = os.path.join(folder, "events.txt")
     try:
         t, vdd, rst, cok = read_table(table)
         check_complete(t, deck_stop(os.path.join(folder, "run.sp")), table)
-        report = cycle_report if argv[1] == "cycle" else dip_report
-        figures = report(t, vdd, rst, cok)
+        figures = reports[argv[1]](t, vdd, rst, cok)
     except (TableError, EventError) as e:
         print(f"events.py: {e}", file=sys.stderr)
         return 1

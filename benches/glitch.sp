@@ -63,7 +63,6 @@ vp_ttrain p_ttrain 0 {ttrain}
 vp_vtrip p_vtrip 0 {vtrip}
 vp_vdip p_vdip 0 {vtrip_dip}
 
-.option cshunt=1e-15
 .save v(vdd) v(rst) v(xdut.vref) v(done) v(p_ttrain) v(p_vtrip) v(p_vdip)
 .tran 0.1u 1020u 0 0.5u
 

@@ -25,7 +25,8 @@ vp_tend p_tend 0 {tend}
 * step pacer, off the circuit, as in the trip bench: a 250 kHz sine across
 * 1 pF while the blanking comparator decides, while the deglitch filter's f
 * or VCAP crosses a Schmitt threshold, and in the first 40 us; with 1 fF on
-* every node. Without them a few runs stopped at the end of blanking.
+* every node from the project's options. Without them a few runs stopped at
+* the end of blanking.
 .param fpace = 250k
 bwin_i 0 win i = 1f*(min(1, near(v(xdut.xdly.cb) - v(xdut.xdly.vt), 15m) + band(v(xdut.xdly.f)/v(vdd), 0.2, 0.8) + band(v(xdut.vcap)/v(vdd), 0.55, 0.72) + 0.5*(1 + tanh((40u - time)/1u))) - v(win))/1u
 cwin win 0 1f
@@ -33,7 +34,6 @@ bpace pace 0 v = v(win)*sin(2*pi*fpace*time)
 cpace pace 0 1p
 .func near(d, w) = 0.5*(1 - tanh((abs(d) - w)/(w/4)))
 .func band(x, lo, hi) = 0.25*(1 + tanh((x - lo)/0.005))*(1 + tanh((hi - x)/0.005))
-.option cshunt=1e-15
 * gmin 1e-10 (70 pA across a junction at 0.7 V, far under any bias here):
 * with it the end of blanking no longer stops ngspice in any run
 .option gmin=1e-10

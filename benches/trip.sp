@@ -49,9 +49,6 @@ cpace pace 0 1p
 vp_tsw p_tsw 0 {tsw}
 vp_rise p_rise 0 {rise}
 
-* 1 fF from every node to ground, less than any drawn node carries: without
-* it a few runs in a hundred stop at a comparator's decision even when paced
-.option cshunt=1e-15
 .save v(vdd) v(rst) v(xdut.cok) v(xdut.dok) v(turn) v(done) v(p_tsw) v(p_rise)
 .tran 0.5u 3.5m 0 1u
 

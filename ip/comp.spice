@@ -30,6 +30,7 @@ xcy y vss cap_cmim w=3u l=3u                    ; 13.5 fF: y slews 70 V/us; as a
 * the switching level instead of at the tail's 2.1 V.
 xmc1 x  x  xc vss sg13_hv_nmos w=1u l=4u        ; L 4u: leak under 1% of the branch at balance
 xmc2 xc xc vss vss sg13_hv_nmos w=1u l=4u
+xcx x vss cap_cmim w=4u l=4u                    ; 24 fF: x crosses the second stage's threshold in a visible ramp
 
 * output inverter, out = 1 when inp > inn
 xmo1 out y vdd vdd sg13_hv_pmos w=2u l=0.5u     ; twice the NMOS for symmetric edges

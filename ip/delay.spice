@@ -1,11 +1,15 @@
 * delay: blanking, GOOD deglitch and release timer
 .subckt delay vdd vss cok dok ib vcap good
+* Every logic node that a slow edge crosses carries 24 fF of cap_cmim
+* (6 fF on stack nodes). With only its own 1-2 fF such a node flips in picoseconds, and
+* ngspice stopped at those flips in decks with a 1-2 us maximum step.
 
 * blanking timer, bgok rises T_b after dok
 * cb charges with ib/16 up to vt = ib x R_t, so T_b = 16 R_t C_b (about
 * 45 us) and does not follow the PTAT bias. bgok falls with dok.
 xdi1 dokb dok vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; minimum inverter
 xdi2 dokb dok vss vss sg13_hv_nmos w=0.5u l=0.5u
+xcdk dokb vss cap_cmim w=4u l=4u
 
 * threshold vt, about 0.44 V
 xtp1 vt ib vdd vdd sg13_hv_pmos w=1u l=10u       ; delay diode unit, ib/2
@@ -72,42 +76,55 @@ xbn1 bd bd vss vss sg13_hv_nmos w=1u l=4u
 xbn2 bo bd vss vss sg13_hv_nmos w=1u l=4u
 xbl bgp ib vdd vdd sg13_hv_pmos w=1u l=10u       ; second-stage load, ib/2
 xbg bgp bo vss vss sg13_hv_nmos w=1u l=1u        ; bgp = 1 once cb > vt
+xcbo bo vss cap_cmim w=4u l=4u                   ; 24 fF on the first stage: its edge spans microseconds
 xcbp bgp vss cap_cmim w=4u l=4u                  ; 24 fF: a 1 us edge, not a stiff node
 xbf cb bgb vdd vdd sg13_hv_pmos w=0.5u l=4u      ; latch: lifts cb to the rail once bgok rises; xbr still wins
 xbo1 bgb bgp vdd vdd sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverters
 xbo2 bgb bgp vss vss sg13_hv_nmos w=0.5u l=0.5u
 xbo3 bgok bgb vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xbo4 bgok bgb vss vss sg13_hv_nmos w=0.5u l=0.5u
+xcbb bgb vss cap_cmim w=4u l=4u
+xcbk bgok vss cap_cmim w=4u l=4u
 
-* nd = NAND(cok, dok, bgok)
-xga1 nd cok vdd vdd sg13_hv_pmos w=0.5u l=0.5u   ; minimum: drives only the 180 k filter
+* ga = AND(cok, dok, bgok)
+xga1 nd cok vdd vdd sg13_hv_pmos w=0.5u l=0.5u   ; minimum: drives one inverter
 xga2 nd dok vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xga5 nd bgok vdd vdd sg13_hv_pmos w=0.5u l=0.5u
-xga3 nd cok na vss sg13_hv_nmos w=0.5u l=0.5u    ; Ron << 180 k even stacked
+xga3 nd cok na vss sg13_hv_nmos w=0.5u l=0.5u
 xga4 na dok nb vss sg13_hv_nmos w=0.5u l=0.5u
 xga6 nb bgok vss vss sg13_hv_nmos w=0.5u l=0.5u
+xcnd nd vss cap_cmim w=4u l=4u
+xgi1 ga nd vdd vdd sg13_hv_pmos w=0.5u l=0.5u    ; Ron << 180 k: drives only the filter
+xgi2 ga nd vss vss sg13_hv_nmos w=0.5u l=0.5u
+xcga ga vss cap_cmim w=4u l=4u
 
-* deglitch, 180 k into 2.0 pF
-* The Schmitt switches about 0.4 us after an edge of nd. A 100 ns pulse moves
-* f by only about 0.8 V.
-xrf1 nd rf1 vss rppd w=0.5u l=173u              ; 90 k: 346 squares of 260 Ohm
+* deglitch, 180 k into 1.39 pF
+* f rests at the rail while GOOD holds and falls towards ground when it
+* drops, and the Schmitt decides on that fall at VTH- (about 0.3 vdd). A rail
+* that comes back from a dip lifts VTH- towards the falling f, so the
+* decision comes earlier, never later. With the decision on f's rise a dip
+* from 3.6 V to 2.6 V went unseen: the return lifted VTH+ away from f.
+xrf1 ga rf1 vss rppd w=0.5u l=173u              ; 90 k: 346 squares of 260 Ohm
 xrf2 rf1 f vss rppd w=0.5u l=173u
-xcf f vss cap_cmim w=36.5u l=36.5u              ; 2.0 pF at 1.5 fF/um2
+xcf f vss cap_cmim w=30.4u l=30.4u              ; 1.39 pF: 1.2 RC to VTH-, about 0.35 us
 
-* deglitch Schmitt, gd = 1 while f is low
+* deglitch Schmitt, gdn = 1 once f has fallen
 xs1 s1 f vss vss sg13_hv_nmos w=0.5u l=2u       ; L 2u: modest crowbar on the RC edge
-xs2 gd f s1 vss sg13_hv_nmos w=0.5u l=2u
-xs3 vdd gd s1 vss sg13_hv_nmos w=0.5u l=1.5u    ; 2u/1.5u sets VTH+ ~0.63 vdd
+xs2 gdn f s1 vss sg13_hv_nmos w=0.5u l=2u
+xs3 vdd gdn s1 vss sg13_hv_nmos w=0.5u l=1.5u   ; sets VTH+ ~0.63 vdd
 xs4 s4 f vdd vdd sg13_hv_pmos w=0.5u l=2u
-xs5 gd f s4 vdd sg13_hv_pmos w=0.5u l=2u
-xs6 vss gd s4 vdd sg13_hv_pmos w=0.5u l=1.5u    ; sets VTH- ~0.30 vdd
-xcgd gd vss cap_cmim w=3u l=3u                   ; 13.5 fF: the flip is integrated, not jumped
+xs5 gdn f s4 vdd sg13_hv_pmos w=0.5u l=2u
+xs6 vss gdn s4 vdd sg13_hv_pmos w=0.5u l=1.5u   ; sets VTH- ~0.30 vdd
+xcs1 s1 vss cap_cmim w=2u l=2u                   ; 6 fF on each stack node
+xcs4 s4 vss cap_cmim w=2u l=2u
+xcgn gdn vss cap_cmim w=4.5u l=4.5u              ; 30 fF: the flip takes tens of ns
 
-* buffers, good = gd
-xi1 gdn gd vdd vdd sg13_hv_pmos w=0.5u l=0.5u   ; minimum inverters
-xi2 gdn gd vss vss sg13_hv_nmos w=0.5u l=0.5u
+* buffers, gd = good = NOT gdn
+xi1 gd gdn vdd vdd sg13_hv_pmos w=0.5u l=0.5u   ; minimum inverters
+xi2 gd gdn vss vss sg13_hv_nmos w=0.5u l=0.5u
 xi3 good gdn vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xi4 good gdn vss vss sg13_hv_nmos w=0.5u l=0.5u
+xcgd gd vss cap_cmim w=4u l=4u
 
 * discharge latch
 * qb = NOR(gdn, q)
@@ -122,6 +139,8 @@ xa3 q qb a1 vdd sg13_hv_pmos w=1u l=0.5u
 xa4 q x a2 vss sg13_hv_nmos w=0.5u l=0.5u       ; clears on x AND gd
 xa5 a2 gd vss vss sg13_hv_nmos w=0.5u l=0.5u
 xa6 q qb vss vss sg13_hv_nmos w=0.5u l=0.5u     ; holds q = 0 through qb
+xcq q vss cap_cmim w=4u l=4u
+xcqb qb vss cap_cmim w=4u l=4u
 
 * empty-VCAP sense, x = 1 near 0 V
 * The sense gives way at 0.2-0.55 V of VCAP over the corners. Its leakage at
