@@ -292,7 +292,12 @@ def plain_events(t, vdd, rst, cok):
     the falling band, RESET_N below 0.3 V from that assertion down to a 1.2 V
     rail, below 0.3 V again from a 1.2 V rail on the way back up to the rising
     band, and release after the return. The three edges must come in that
-    order, and an edge after the last one voids the last event."""
+    order, and an edge after the last one voids the last event.
+
+    On a 20 us ramp COK rises while VREF is still starting, at a rail of about
+    2.1 V, so a release is timed from the rail instead: 30 us or more after it
+    passes the top of the rising band, and 200 us or less after it passes the
+    bottom."""
     edges = reset_edges(t, vdd, rst)
     times = []
     for want, (tt, got) in zip(PLAIN_EDGES, edges):
@@ -303,9 +308,14 @@ def plain_events(t, vdd, rst, cok):
     ok = [False] * 5
     t12 = crossing(t, vdd, V_VALID, "up")
     t_lo = crossing(t, vdd, RISE_LO, "up")
+    def in_window(t_rel, after):
+        t_lo = crossing(t, vdd, RISE_LO, "up", after)
+        t_hi = crossing(t, vdd, RISE_HI, "up", after)
+        return (t_lo is not None and t_hi is not None
+                and t_hi + REL_MIN <= t_rel <= t_lo + REL_MAX)
+
     if t12 is not None and t_lo is not None and times[0] is not None:
-        ok[0] = (held_low(t, vdd, rst, t12, t_lo)
-                 and release_ok(t, vdd, cok, times[0], t12, band=True))
+        ok[0] = held_low(t, vdd, rst, t12, t_lo) and in_window(times[0], t12)
     if times[1] is not None:
         ok[1] = FALL_LO <= value_at(t, vdd, times[1]) <= FALL_HI
         t12d = crossing(t, vdd, V_VALID, "down", times[1])
@@ -314,8 +324,8 @@ def plain_events(t, vdd, rst, cok):
         t_lo2 = None if t12u is None else crossing(t, vdd, RISE_LO, "up", t12u)
         ok[3] = t_lo2 is not None and held_low(t, vdd, rst, t12u, t_lo2)
         if times[2] is not None and t12u is not None:
-            ok[4] = (len(edges) == len(PLAIN_EDGES)
-                     and release_ok(t, vdd, cok, times[2], t12u, band=True))
+            ok[4] = (len(edges) == len(PLAIN_EDGES) and times[2] > t12u
+                     and in_window(times[2], t12u))
     return ok
 
 

@@ -263,3 +263,104 @@ def test_main_fails_without_the_deck(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert events.main(["events.py", "cycle"]) == 1
     assert "run.sp" in capsys.readouterr().err
+
+
+def ideal_plain(top=3.3, fall_trip=2.85, rise_trip=2.95, release_delay=75 * US, step=0.5 * US,
+                early_return_release=False):
+    """The plain bench's rail with a monitor that asserts at fall_trip on the
+    1 V/ms fall and releases release_delay after each pass of rise_trip."""
+    rail = [(0, 0), (20 * US, top), (400 * US, top), (400 * US + top * 1e-3, 0),
+            (4100 * US, 0), (4120 * US, top), (4500 * US, top)]
+    t = [i * step for i in range(int(4500 * US / step) + 1)]
+    vdd = [pwl(rail, x) for x in t]
+    t_up = events.crossing(t, vdd, rise_trip, "up")
+    t_fall = events.crossing(t, vdd, fall_trip, "down", 400 * US)
+    t_back = events.crossing(t, vdd, rise_trip, "up", 4100 * US)
+    t_12 = events.crossing(t, vdd, 1.2, "up", 4100 * US)
+    released = [(t_up + release_delay, t_fall + 2 * US), (t_back + release_delay, 1.0)]
+    if early_return_release:
+        released.append((t_12, t_back))
+    good = [(t_up, t_fall), (t_back, 1.0)]
+    rst, cok = [], []
+    for x, v in zip(t, vdd):
+        rst.append(v if any(a <= x < b for a, b in released) else min(v, 0.02))
+        cok.append(v if any(a <= x < b for a, b in good) else 0.0)
+    return t, vdd, rst, cok
+
+
+@pytest.mark.parametrize("top", [3.3, 3.135, 3.6])
+def test_plain_known_answer(top):
+    figures = dict(events.plain_report(*ideal_plain(top=top)))
+    assert figures["events"] == 5
+    assert figures["assert_fall"] == 1 and figures["release_return"] == 1
+
+
+@pytest.mark.parametrize("delay", [15 * US, 250 * US])
+def test_plain_release_outside_its_window_is_not_counted(delay):
+    figures = dict(events.plain_report(*ideal_plain(release_delay=delay)))
+    assert figures["release_powerup"] == 0 and figures["release_return"] == 0
+    assert figures["events"] == 3
+
+
+def test_plain_release_timed_from_the_rail_not_from_an_early_cok():
+    # COK high from a 2.1 V rail on, as on a 20 us ramp while VREF starts
+    t, vdd, rst, _ = ideal_plain()
+    _, _, _, cok = ideal_plain(rise_trip=2.1)
+    assert dict(events.plain_report(t, vdd, rst, cok))["events"] == 5
+
+
+def test_plain_assertion_outside_the_falling_band_fails():
+    ok = events.plain_events(*ideal_plain(fall_trip=2.70))
+    assert ok[1] is False and sum(ok) == 4
+
+
+def test_plain_swapped_edges_fail():
+    t, vdd, rst, cok = ideal_plain()
+    swapped = [v - r for v, r in zip(vdd, rst)]  # high where it should be low
+    assert dict(events.plain_report(t, vdd, swapped, cok))["events"] == 0
+    # the edges alone in the wrong order give no count at all
+    late = [v if x > 300 * US else 0.02 for x, v in zip(t, vdd)]
+    with pytest.raises(events.EventError, match="release, assert, release"):
+        events.plain_report(t, vdd, late, cok)
+
+
+def test_plain_release_on_the_way_back_up_fails():
+    # released from a 1.2 V rail on the return: the hold and the release fail
+    ok = events.plain_events(*ideal_plain(early_return_release=True))
+    assert ok == [True, True, True, False, False]
+
+
+def test_plain_output_that_never_asserts_gives_no_count():
+    t, vdd, _, cok = ideal_plain()
+    with pytest.raises(events.EventError, match="edges found: release at"):
+        events.plain_report(t, vdd, list(vdd), cok)
+
+
+def test_plain_main_fails_on_garbled_or_missing_input(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", CASES)
+    # events.txt in tests/cases is garbled on purpose
+    assert events.main(["events.py", "plain"]) == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert events.main(["events.py", "plain"]) == 1
+    assert "events =" not in capsys.readouterr().out
+
+
+def test_plain_main_fails_on_a_cut_run(monkeypatch, tmp_path, capsys):
+    t, vdd, rst, cok = ideal_plain(step=2 * US)
+    rows = [f"{a:.9e} {b:.6f} {c:.6f} {d:.6f}" for a, b, c, d in zip(t, vdd, rst, cok)
+            if a <= 2000 * US]
+    (tmp_path / "events.txt").write_text("time v(vdd) v(rst) v(xdut.cok)\n" + "\n".join(rows) + "\n")
+    (tmp_path / "run.sp").write_text("title\n.tran 1u 4500u 0 2u\n.end\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert events.main(["events.py", "plain"]) == 1
+    assert "ends at 2000.000 us" in capsys.readouterr().err
+
+
+def test_plain_main_known_answer(monkeypatch, tmp_path, capsys):
+    t, vdd, rst, cok = ideal_plain()
+    rows = [f"{a:.9e} {b:.6f} {c:.6f} {d:.6f}" for a, b, c, d in zip(t, vdd, rst, cok)]
+    (tmp_path / "events.txt").write_text("time v(vdd) v(rst) v(xdut.cok)\n" + "\n".join(rows) + "\n")
+    (tmp_path / "run.sp").write_text("title\n.tran 1u 4500u 0 2u\n.end\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert events.main(["events.py", "plain"]) == 0
+    assert "events = 5" in capsys.readouterr().out
