@@ -147,6 +147,7 @@ xcqb qb vss cap_cmim w=4u l=4u
 * VCAP = 0 and 125 C, about 0.1 nA, stays well under the pull-up.
 xms x vcap vss vss sg13_hv_nmos w=10u l=1u      ; W/L 10: deep subthreshold at the threshold
 xmx x ib vdd vdd sg13_hv_pmos w=0.5u l=50u      ; ib/20, about 10 nA: slow x edge
+xcx x vss cap_cmim w=4u l=4u                     ; x falls slowly as VCAP passes the sense: 24 fF, as on every logic node
 
 * bias and charge path
 xd1 ib ib vdd vdd sg13_hv_pmos w=1u l=10u       ; 0.9 V Vsg at 0.1 uA a unit
