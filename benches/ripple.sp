@@ -27,15 +27,13 @@ vp_tend p_tend 0 {tend}
 
 * step pacer, off the circuit, as in the trip bench: a 250 kHz sine across
 * 1 pF while the deglitch filter's f or VCAP crosses a Schmitt threshold;
-* with 1 fF on every node
+* with 1 fF on every node from the project's options
 .param fpace = 250k
 bwin_i 0 win i = 1f*(min(1, band(v(xdut.xdly.f)/v(vdd), 0.2, 0.8) + band(v(xdut.vcap)/v(vdd), 0.55, 0.72)) - v(win))/1u
 cwin win 0 1f
 bpace pace 0 v = v(win)*sin(2*pi*fpace*time)
 cpace pace 0 1p
 .func band(x, lo, hi) = 0.25*(1 + tanh((x - lo)/0.005))*(1 + tanh((hi - x)/0.005))
-.option cshunt=1e-15
-
 .save v(vdd) v(rst) v(xdut.vref) v(xdut.vcap) v(p_tr0) v(p_tend)
 .tran 5n {tend} 0 0.25u
 

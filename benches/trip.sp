@@ -56,9 +56,6 @@ vp_thold p_thold 0 {thold}
 vp_tsw p_tsw 0 {tsw}
 vp_rise p_rise 0 {rise}
 
-* 1 fF from every node to ground, less than any drawn node carries: without
-* it a few runs in a hundred stop at a comparator's decision even when paced
-.option cshunt=1e-15
 .save v(vdd) v(rst) v(xdut.vref) v(xdut.cok) v(xdut.dok) v(turn) v(done) v(p_thold) v(p_tsw) v(p_rise)
 .tran 0.5u 3m 0 1u
 
