@@ -1,8 +1,9 @@
 * delay: blanking, GOOD deglitch and release timer
 .subckt delay vdd vss cok dok ib vcap good
-* Every logic node that a slow edge crosses carries 24 fF of cap_cmim
-* (6 fF on stack nodes). With only its own 1-2 fF such a node flips in picoseconds, and
-* ngspice stopped at those flips in decks with a 1-2 us maximum step.
+* Every logic node that a slow edge crosses carries 24 fF of cap_cmim (6 fF
+* on stack nodes). With only its own 1-2 fF such a node flips in
+* picoseconds, and ngspice stopped at those flips in decks with a 1-2 us
+* maximum step.
 
 * blanking timer, bgok rises T_b after dok
 * cb charges with ib/16 up to vt = ib x R_t, so T_b = 16 R_t C_b (about
