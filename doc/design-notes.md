@@ -462,61 +462,126 @@ error of 16 samples.
 ## Deglitch at the crossings
 
 The crossings' rerun of eafec6f (runs/crossings.log) found two faults of the
-delay block that CI's three corners do not show. A deglitch that senses the
-fall of its filter instead of its rise mends both at the crossings, but it
-is not kept: with it the ripup bench stops at typical on a 3.135 V rail.
-The figures below come from the delay, cycle and other benches (bandgap core
-extracted, the other blocks from their schematics) and from copies of single
-runs that save the block's inner nodes, all in runs/deglitch.log.
+delay block that CI's three corners do not show. The figures below come from
+the delay, cycle and plain benches (bandgap core extracted, the other blocks
+from their schematics) and from copies of single runs that save the block's
+inner nodes: the circuit before the fix and the first candidate in
+runs/deglitch.log, the circuit now in runs/deglitch-fix.log and
+runs/deglitch-crossings.log.
 
-- **A 1 us dip from 3.6 V to 2.6 V does not assert RESET_N at ff_wcs** (ff,
+- **A 1 us dip from 3.6 V to 2.6 V did not assert RESET_N at ff_wcs** (ff,
   3.6 V, 125 C, wcs passives; cycle bench, five events of six). COK falls
-  0.7 us after the rail reaches 2.6 V (VTAP's filter is slowest with wcs
-  resistors) and rises 0.2 us after the rail is back, so it is low for only
-  0.51 us (400.80 to 401.31 us). The deglitch of the delay bench is 0.414 us
-  there, but that figure is taken on a steady rail. In the dip, f charges
-  towards a 2.6 V rail for the first 0.25 us, then the rail's return lifts
-  VTH+ (0.6 vdd) from 1.6 V to 2.2 V, away from f. f reaches 2.15 V as COK
-  rises and the Schmitt does not flip. A smaller C_f in the old circuit
-  only just passes (gd falls 2 ns before COK rises with 1.7 pF, 46 ns with
-  1.5 pF).
-- Candidate fix: f rests at the rail and is pulled down through the RC by
-  ga = AND(cok, dok, bgok), one inverter after the NAND. The Schmitt reads
-  f's fall to VTH- (0.3 vdd), its output becomes gdn, and gd and good are
-  inverters of gdn. A rail coming back from a dip then lifts VTH- towards a
-  falling f. Three sizings were tried. (1) C_f 1.67 pF, for the old deglitch
-  at 1.2 RC: the cycle at ff_wcs counts six events, gd falling 0.11 us
-  before COK rises, and the train leaves VCAP within 4 uV at all seven
-  crossings, but the deglitch grows to 0.33-0.50 us (0.50 us at ff_wcs),
-  because VTH- is under 0.3 vdd at ff and 125 C. (2) xs6 at 0.5u/3u to raise
-  VTH-: 0.29 and 0.45 us at ss_bcs and ff_wcs, dropped to leave the
-  Schmitt's thresholds alone. (3) C_f 1.39 pF: 0.27 and 0.42 us, six events
-  at ff_wcs, the train within 3 uV. The model bench's deglitch (2.85 V rail)
-  moves from 0.427 to 0.345 us at typical, 0.517 to 0.404 us at slow_cold
-  and 0.353 to 0.296 us at fast_hot.
-- **With the candidate, the whole-circuit benches stop at the end of
-  blanking.** f now rises through VTH+ when GOOD first rises, where the old
-  circuit crossed VTH- instead. The ripple bench stopped at typical, 100 kHz,
-  27 C (timestep too small at 65.79 us). 6 fF of cap_cmim on each of the
-  Schmitt's stack nodes s1 and s4 cured that run, and with them every row
-  held at the three corners on the delay, step, dip, sag, ripple, cycle,
-  between and trip benches (trip at the corner's own temperature), except
-  that the ripup run at typical, 3.135 V stopped at 65.88 us. 30 fF on gdn
-  as well cures that run on its own, but the regression was not rerun with
-  it, and each of these capacitors so far has moved the stop rather than
-  removed it. Not kept for that reason.
-- **A train of 50 COK pulses of 100 ns at 1 MHz empties VCAP at ss_bcs**
-  (ss, 3.135 V, -40 C, bcs passives; delay bench, vcap_drop_mv 3136). Neither
-  the filter nor VCAP ratchets. f peaks at 0.88 V in every period, under the
-  Schmitt's 1.97 V, and gd never moves. In the seventh period the discharge
-  latch (q, qb) flips to its set state within one 2 ns time step, which
-  follows a rejected step. ngspice starts its next Newton iteration from the
-  rejected solution, and a latch with two stable states can converge to the
-  other one. The same run with a 10 ns maximum step, or with trtol 1, reads
-  2 uV, while 1 fF on every node does not change it. It shows only at ss_bcs
-  because that is where this run's time steps fall. The circuit needs no
-  fix for it, and the bench may change only for new figures. A reset with
-  no movement of gd or gdn should be read as this artefact in any bench.
+  0.7 us after the rail reaches 2.6 V, because VTAP's filter is slowest with
+  wcs resistors, and rises 0.2 us after the rail is back, so it is low for
+  only 0.51 us. The filter node f then charged towards the rail and the
+  Schmitt read its rise at VTH+ (0.6 vdd). For the first 0.25 us f charged
+  towards a 2.6 V rail, then the rail's return lifted VTH+ from 1.6 V to
+  2.2 V, away from f, which reached only 2.15 V before COK rose.
+- **Fix: the deglitch decides on the fall of f.** f now rests at the rail
+  while GOOD holds. When GOOD drops, ga = AND(cok, dok, bgok) pulls f towards
+  ground through the same 180 k, and the Schmitt decides at VTH- (about
+  0.3 vdd). Its output is gdn, and gd and good are inverters of gdn. Ground
+  does not move with the rail, and a rail that comes back from a dip lifts
+  VTH- towards the falling f, so the return can only hasten the decision.
+  C_f is 1.39 pF, which keeps the deglitch (COK low to gd low, delay bench)
+  at 0.36, 0.42 and 0.30 us at typical, slow_cold and fast_hot and at
+  0.28-0.45 us at the seven crossings. At ff_wcs the dip now asserts
+  RESET_N: COK is low 0.49 us, gd falls 0.35 us after COK and 0.14 us
+  before COK rises again (a copy of the cycle run), and the cycle counts six
+  events at every crossing (runs/deglitch-crossings.log).
+- **The first cut of this fix stopped ngspice at the end of blanking** (the
+  ripple bench at typical, 100 kHz, 27 C, and the ripup bench at typical on a
+  3.135 V rail; runs/deglitch.log). There f rises through VTH+ as GOOD first
+  rises, where the old circuit crossed VTH- instead. Single capacitors on the
+  Schmitt's nodes moved the stop to another run and did not remove it. The
+  same stops came up in plain decks of the old circuit (next section), so
+  the cause lies in the small logic nodes of the delay block, not in the
+  direction of the decision. With the capacitance of the next section on
+  every switching node, both runs converge. On 82969a2 one run of the 18 of
+  the ripple bench still stopped at the end of blanking (fast_hot, 1 MHz,
+  27 C, at 56.35 us). With the last capacitor of the next section (on x,
+  60dedec) that run converges; the other 17 ran on 82969a2 only.
+- **A train of 50 COK pulses of 100 ns at 1 MHz emptied VCAP at ss_bcs** (ss,
+  3.135 V, -40 C, bcs passives; delay bench, vcap_drop_mv 3136 on the old
+  circuit). Neither the filter nor VCAP ratchets: f moved 0.88 V in every
+  period, under the Schmitt's threshold, and gd never moved. In the seventh
+  period the discharge latch (q, qb) flipped to its set state within one
+  2 ns time step that followed a rejected step. ngspice starts its next
+  Newton iteration from the rejected solution, and a latch with two stable
+  states can converge to the other one. On the mended circuit the train
+  takes 3 uV from VCAP at ss_bcs both with the bench's own 50 ns maximum
+  step and with a 10 ns maximum step (a copy of the run), and at most 4 uV
+  at the seven crossings. The old reading was the simulator's artefact,
+  and the circuit needs no fix for it. A reset with no movement of gd or
+  gdn should be read as this artefact in any bench.
+
+## Plain decks
+
+A user's own testbench of the whole circuit holds only the rail source
+through 1 Ohm, the 100 kOhm pull-up, the 20 pF load and the project's
+simulator options. Such decks stopped ngspice with "timestep too small"
+where the project's benches converged through their own pacers, gmin and
+trtol settings (runs/plain-before.log, the old circuit).
+
+- **The end of blanking.** On a 20 us power-up ramp the deck stopped at
+  64.2 us at typical with a 1 us maximum step, and at 76.9 us at slow_cold
+  with a 2 us maximum step. The decks of a 1 ms brown-out and of a 1 V/ms
+  fall at slow_cold stopped at the same point of their power-up. At that
+  moment cb is 4 mV under vt and the blanking comparator's first stage is
+  leaving its rail. The time step then falls by eight at every attempt down
+  to 2.5e-18 s, so Newton fails at every step size, and 100 Newton
+  iterations instead of 10 do not help. Cause, as far as these runs show:
+  the nodes that switch there (the comparator's bo, the inverters bgb and
+  bgok, the NAND nd) carried only the 1-2 fF of their own devices, so each
+  flips within a small part of one time step. 20 fF on one group of them
+  mended the typical deck and not the slow_cold one, and 10 fF on every
+  node of any one group of blocks mended the slow_cold deck. A stop moved
+  with any small change, so no single capacitor was trusted. Fix: cap_cmim on every switching node of the delay
+  block (24 fF on dokb, bo, bgb, bgok, nd, ga, gd, q and qb, 30 fF on gdn,
+  6 fF on the deglitch Schmitt's stack nodes), on the comparator's
+  first-stage output x (24 fF) and on the release Schmitt (6 fF on each
+  stack node, 24 fF on its output). They draw no current. The blanking time
+  grows by 1.3-2.1 us (the 24 fF on bo), and the step assertion moves by at
+  most 0.1 us (1.77-1.97 us at the three corners). The first cut of this left out the empty-VCAP
+  sense node x, which falls at 10 nA as VCAP passes about 0.45 V: the dip
+  and sag benches then stopped at typical at 81.8 us, on the same power-up,
+  with VCAP at 0.44 V and x at 3.1 V (runs/deglitch-fix.log). x carries
+  24 fF as well.
+- **The comparator's decision at the falling trip.** With that capacitance
+  in place, a fall at 1 V/ms with a 2 us maximum step at slow_cold stopped
+  at 739 us, at a 2.861 V rail, where VTAP was 2 mV under VREF, the
+  comparator's x at 0.90 V and its y leaving ground. The same deck
+  converges with 1 fF from every node to ground (cshunt), and also with
+  10 fF or with trtol 1, which take 5% and 38% longer than 1 fF. Fix:
+  cshunt=1e-15 in the project's simulator options ([spice] options in
+  signoff/estrix.toml), so that every deck has it. The cycle, trip, ripple
+  and glitch benches no longer set it themselves.
+- **The plain bench.** benches/plain.sp is such a deck with a 2 us maximum
+  step and nothing of its own: a 20 us power-up to the corner's supply, a
+  fall at 1 V/ms through the falling trip and V_det to 0 V, and a 20 us
+  return. benches/events.py counts five events (release after power-up,
+  assertion in the falling band, RESET_N held low down to a 1.2 V rail and
+  again from 1.2 V up to the rising band, one release after the return),
+  and the row plain_deck_events asks for exactly five. On a 20 us ramp COK
+  rises while VREF is still starting, at a rail of about 2.1 V, so the
+  release is timed from the rail: at least 30 us after it passes the top of
+  the rising band and at most 200 us after it passes the bottom. The bench
+  counts five events at typical, slow_cold and fast_hot (106-120 CPU-s a
+  run) and at the crossings ff_wcs and ss_bcs (151-156 CPU-s).
+- **Open: the end of blanking at ff_cold.** The plain bench at ff_cold (ff,
+  3.6 V, -40 C) stopped at 4152.6 us, at the end of blanking after the
+  return, with cb 5 mV under vt and bo leaving 1.0 V in 2 us steps, as in
+  the first item. The capacitors above did not remove this stop for the
+  blanking comparator. The next step is bounded gain on bo, for instance a
+  clamp like the one on the comparator's x, so that bo starts its decision
+  near the second stage's threshold.
+- **Not reproduced:** the stop at a 2.90 V plateau after an 88 us ramp at
+  typical (0.1-5 us maximum steps), and the stop at a 1.17 V rail on the
+  return from a 1 ms brown-out at slow_cold, which the old circuit never
+  reached. On 60dedec the fall deck converges at slow_cold (RESET_N asserts
+  at a 2.861 V rail), and so do the 20 us ramp at typical with a 1 us
+  maximum step and the brown-out deck at slow_cold (RESET_N released
+  again at 1480.6 us).
 
 ## Bandgap start-up at -40 C and at low rails
 
