@@ -78,6 +78,10 @@ xbn2 bo bd vss vss sg13_hv_nmos w=1u l=4u
 xbl bgp ib vdd vdd sg13_hv_pmos w=1u l=10u       ; second-stage load, ib/2
 xbg bgp bo vss vss sg13_hv_nmos w=1u l=1u        ; bgp = 1 once cb > vt
 xcbo bo vss cap_cmim w=4u l=4u                   ; 24 fF on the first stage: its edge spans microseconds
+* bo's swing bounded to two NMOS drops, as comp's x: at ff, -40 C its full
+* swing across a 2 us step stopped plain decks at the end of blanking
+xbc9 bo bo bcl vss sg13_hv_nmos w=1u l=4u        ; L 4u: leaks nothing at balance, bo near one Vgs
+xbc10 bcl bcl vss vss sg13_hv_nmos w=1u l=4u
 xcbp bgp vss cap_cmim w=4u l=4u                  ; 24 fF: a 1 us edge, not a stiff node
 xbf cb bgb vdd vdd sg13_hv_pmos w=0.5u l=4u      ; latch: lifts cb to the rail once bgok rises; xbr still wins
 xbo1 bgb bgp vdd vdd sg13_hv_pmos w=0.5u l=0.5u  ; minimum inverters
