@@ -10,6 +10,16 @@ xmt5 tl  nbias vss vss sg13_hv_nmos w=2u l=10u
 xm1 kick vref tl vss sg13_hv_nmos w=10u l=2u ; weak inversion: tl ~0.45 V above ground
 xm2 vdd  fb   tl vss sg13_hv_nmos w=10u l=2u
 
+* tail floor from the rail, kept while the core is half on
+xft1 tl vdd ft1 vss sg13_hv_nmos w=0.3u l=100u ; 8 in series: tens of nA, small beside the PTAT tail
+xft2 ft1 vdd ft2 vss sg13_hv_nmos w=0.3u l=100u
+xft3 ft2 vdd ft3 vss sg13_hv_nmos w=0.3u l=100u
+xft4 ft3 vdd ft4 vss sg13_hv_nmos w=0.3u l=100u
+xft5 ft4 vdd ft5 vss sg13_hv_nmos w=0.3u l=100u
+xft6 ft5 vdd ft6 vss sg13_hv_nmos w=0.3u l=100u
+xft7 ft6 vdd ft7 vss sg13_hv_nmos w=0.3u l=100u
+xft8 ft7 vdd vss vss sg13_hv_nmos w=0.3u l=100u
+
 * pass-gate diode on the rail
 xd1 g1   g1   vdd vdd sg13_hv_pmos w=0.3u l=1.2u ; 1/40 of the pass, short L keeps the g1 pole above 3 MHz
 
@@ -86,6 +96,32 @@ xrb17 rb16 vss vss rppd w=0.5u l=100u
 
 * Cff turns the tap pole near 2.4 MHz into a zero-pole pair
 xcff vregs fb cap_cmim w=14u l=14u ; 0.3 pF
+
+* headroom kick
+* Pulls kick down while VREG is less than a PMOS threshold above VREF, as in
+* every half-started state, or while VREF is under an NMOS threshold, as at
+* low rails. lift's pull-up follows the rail, not the kick, and lift is a
+* diode, so xkh mirrors a bounded current and there is no positive feedback.
+xhl hl vss vreg vreg sg13_hv_pmos w=0.3u l=50u   ; limiter: about 0.1 uA once started
+xhs hs vref hl hl sg13_hv_pmos w=0.3u l=4u       ; 1.2 um2 gate on the filtered VREF keeps PSRR
+xhd hs hs vss vss sg13_hv_nmos w=1u l=4u
+xhm1 hv hs vss vss sg13_hv_nmos w=1u l=4u       ; eight copies of the sense against the pull-up
+xhm2 hv hs vss vss sg13_hv_nmos w=1u l=4u
+xhm3 hv hs vss vss sg13_hv_nmos w=1u l=4u
+xhm4 hv hs vss vss sg13_hv_nmos w=1u l=4u
+xhm5 hv hs vss vss sg13_hv_nmos w=1u l=4u
+xhm6 hv hs vss vss sg13_hv_nmos w=1u l=4u
+xhm7 hv hs vss vss sg13_hv_nmos w=1u l=4u
+xhm8 hv hs vss vss sg13_hv_nmos w=1u l=4u
+xhv lift vref hv vss sg13_hv_nmos w=4u l=2u      ; no sense while VREF is under an NMOS threshold
+xlu lift vss vdd vdd sg13_hv_pmos w=0.3u l=100u  ; 2-4 nA at a 0.9 V rail, 0.2-0.5 uA at 3.6 V
+xld lift lift vss vss sg13_hv_nmos w=0.3u l=100u  ; lift's swing bounded to one Vgs
+* A ramp draws channel charge out of lift through xlu and out of hs through
+* xhl. With gates four times larger both went 80 mV under ground, where their
+* diodes do not hold them, and the bandgap bench stopped at slow_cold.
+xclf lift vss cap_cmim w=26u l=26u               ; 1 pF: lift stays within a few mV of ground
+xchs hs vss cap_cmim w=8u l=8u                   ; 0.1 pF
+xkh kick lift vss vss sg13_hv_nmos w=2u l=1u     ; 670 x the diode, Rc limits it to a few uA
 
 * output capacitor: dominant pole and PSRR filter
 xcl vreg vss cap_cmim w=80u l=80u ; 9.6 pF
