@@ -520,83 +520,101 @@ runs that save the block's inner nodes, all in runs/deglitch.log.
 
 ## Bandgap start-up at -40 C and at low rails
 
-The experiments below ran on the bandgap alone with the bandgap bench's
-loads, on slow ramps of the rail up and down and from operating points
-(decks not in the repository; runs/startup-experiment.log gives the source,
-the corners and every figure). The signoff benches on the headroom kick are
-in runs/startup-signoff.log. The kick is not kept in ip/preg.spice yet,
-because the bgstart bench stopped with it (last item); the two rows stay in
-signoff/pending.
+**What failed.** At ff, -40 C a 0-to-3.6 V ramp of 10 ms released RESET_N
+1.28 ms before the rail passed the rising trip, with VREF 27.7% low (ramp
+bench at the ff_cold crossing, runs/ramp-ff-cold-slow.log). A DC sweep of the
+rail, each point from the last, shows the second resting state: with the
+schematic core at ff, -40 C the up sweep gives VREF 0.678 V at a 2.0 V rail
+and 0.717 V at 2.4 V, and it lasts up to 2.79 V, against 1.037 V on the down
+sweep. On 10 ms and 100 ms ramps VREG also collapsed and recovered every
+0.3-0.5 ms at rails of 0.85-1.05 V, and a 30 ms ramp at ff, -40 C stopped
+ngspice there (runs/startup-experiment.log).
 
-- **The half-started state.** At ff, -40 C with the rail held at 2.0 V,
-  VREF sat at 0.739 V, VREG at 0.822 V and vg at 0.055 V. The core
-  amplifier had no headroom: its tail sat at VREG and its input pair had
-  0.14 V of Vsg, so nothing drove vg and the mirror ran fully on at 106 nA a
-  unit, a quarter of its started current. The pre-regulator's tail, mirrored
-  from the core, gave 105 nA, whose drop across Rc (0.1 V) left the pass in
-  triode at a Vsd of 0.1 V. The pass then gave 1.87 uA, 18 times the diode's
-  current instead of 40, which is what the core, the sinks and the divider
-  drew at 0.82 V. The start-up's sense saw vru at 0.739 V, above its
-  threshold at ff, -40 C (0.68 V against the 30 nA that the pull-up gives at
-  a 2 V rail), so s stayed at 0.04 V and no kick ran; the pull-up grows with
-  the rail, and the sense let go only at 2.55-2.65 V. From that state's node
-  voltages the operating point converges to it at 2.0 V and 2.4 V (VREF
-  0.678 and 0.717 V). At typical, -40 C a 30 ms ramp held it up to 2.34 V.
-  Proposed fix (preg, not kept): a headroom kick. xhs, a 0.3u/4u PMOS behind a 0.3u/400u
-  limiter, compares VREG with the filtered VREF; while VREG is less than
-  about a PMOS threshold above VREF (under 0.3 V in every half-started
-  state, over 1 V when started), a 1/80 copy of d1's current lifts node lift
-  and xkh pulls kick down, so the pass turns fully on and VREG rises until
-  the core amplifier takes over. In dropout, below a 2 V rail, the kick only
-  lowers the pass's Vsd (0.9 uA at a 1.5 V rail, ff, -40 C). Started, lift
-  sits at 1-5 mV and the sense draws 15-19 nA from VREG. With the copy at
-  1/40 of d1 no half-started point remained on ramps of 100 us to 100 ms
-  at ffcold, ttcold, sscold, tt, ffhot and ffbcs_ss; with the committed 1/80
-  the six ramps rerun (1 to 100 ms) give the same. The operating point from
-  the half-started voltages now comes back to VREF = 1.0369 V at 2.0, 2.4,
-  3.0 and 3.6 V.
-- **Low-rail relaxation on slow ramps, cause.** At a 0.85-1.05 V rail the
-  sense ends the kicks once vru passes about 0.65 V, but there the
-  pre-regulator cannot hold the pass on alone (its tail is about 30 nA and
-  the pass needs 0.74 V of Vsg). When xk1 let go, kick rose, the pass current
-  fell from 0.97 uA to 0.05 uA within 40 us, VREG fell from 0.85 V to
-  0.13 V, Cc pulled vg to -0.37 V, and vru decayed for about 0.3 ms until the
-  sense fired the kicks again (ff, -40 C, 10 ms ramp). The headroom kick
-  holds the pass on at these rails as well, when strong enough.
-- **Attempt: the headroom kick in bgstart, sensing vru.** A 0.5u/40u PMOS
-  from VREG with its gate on vru against a 1/16 copy of a core-mirror unit,
-  and a 1u/5u kick. The copy outran the sense in the started state at a 2 V
-  rail, so the kick stayed on and pulled kick under the pair's tail node:
-  4.8 uA flowed back through the pre-regulator's pair (rail current 13.9 uA
-  instead of 9.1 uA). Resized (mirror x4, copy 1/64, sense 0.5u/80u, kick
-  1u/10u) it started every ramp, but the sense's 40 um2 gate coupled
-  VREG's ripple onto vru: reference PSRR fell from 60.2 to 55.9 dB at
-  100 kHz and from 52.9 to 45.2 dB at 1 MHz (typical), and the brown-out
-  overshoot rose from 3.27% to 4.31% (brownout bench, typical, 1 us edges).
-  Dropped for the version in preg.
-- **Attempt: the kick at 0.5u/40u** left the low-rail relaxation (one VREG
-  collapse on the 10 ms ramp at ff, -40 C); 1u/10u removed it.
-- **Attempt: the sense in preg on the filtered VREF at 0.5u/40u** still cost
-  3 dB (57.0 and 46.2 dB). The 0.3u/4u gate behind the 0.3u/400u limiter
-  gives 60.1 and 53.2 dB (typical, experiment deck with the psrr bench's
-  source and loads).
-- **ngspice stopped with "timestep too small" where lift snaps** (rails of
-  1.88-1.99 V, up or down, 5 us maximum step, in 3 of 24 ramps). Lift
-  switches with positive feedback, because the kick raises d1's current
-  and so the copy that lifts it. Tried: 54 fF on lift (1 stop, ffbcs_ss
-  3 ms), 0.2 pF (1 stop, sscold 1 ms). Fix: 0.2 pF and the copy at 1/80 of d1
-  instead of 1/40; the four failing ramps converge. The cost is a weaker
-  hold at the lowest rails: one VREG collapse remains at a 0.92 V rail on
-  the 10 ms ramp at ff, -40 C (none at 100 ms; seven before the fix).
-- **Not kept: the bgstart bench stopped with the headroom kick.** At
-  typical every row of the bandgap, ramp, brownout, stab_preg, stab_core,
-  psrr, cycle and trip benches held (VREF overshoot after the brown-out
-  3.29%, preg phase margin 65.7 deg, PSRR 60.1 dB at 100 kHz), the bandgap
-  bench at ff_cold gave V_bg_valid 1.414 V (was 2.65 V) and the ramp bench at
-  ff_cold on a 10 ms ramp released RESET_N 75.2 us after the rising trip
-  with VREF 0.004% off (was released 1.28 ms early, 27.7% off). The bgstart
-  bench at typical stopped with "timestep too small" at 2.69 ms in its
-  10 ms copy, at a 0.89 V rail, where the remaining low-rail collapse of
-  VREG sits (5 us maximum step). Slow_cold and fast_hot were not run. Next
-  step: hold lift at the lowest rails without the snap, for instance a pull-up
-  of lift that does not grow with the kick's own current.
+**Cause.** In the half-started state VREG (about 0.8 V) and VREF (about
+0.74 V) hold each other up. The core amplifier has no headroom, so vg sits
+near ground and the core mirror runs fully on at a quarter of its current.
+The pre-regulator's tail, mirrored from the core, starves, and the drop
+across Rc leaves the pass in triode. The start-up's sense looks at vru, which
+is already past its threshold, so no kick runs. At rails of 0.85-1.05 V the
+same sense ends the kicks once vru passes about 0.65 V, and there the
+pre-regulator cannot hold its pass on alone: VREG collapses, Cc pulls vg
+under ground, and vru decays until the kicks fire again.
+
+**Fix (ip/preg.spice).** Two additions, both inside the pre-regulator
+because it sees the filtered VREF, VREG and the cascode gate it has to pull:
+
+- A headroom kick. xhs, a 0.3u/4u PMOS fed from VREG through the limiter
+  xhl, has its gate on the filtered VREF and conducts once VREG is about a
+  PMOS threshold (0.6-0.8 V over the corners) above VREF. Eight copies of
+  its current sink the pull-up of lift through xhv, which conducts only
+  while VREF is above an NMOS threshold. Otherwise lift rises and xkh pulls
+  kick down, so the pass turns fully on. Started, VREG is 1.1 V above VREF
+  and lift sits at about 15 mV. Every half-started state has VREG less than
+  0.3 V above VREF, and at low rails VREF is under the NMOS threshold, so the
+  kick holds the pass on in both. In dropout it turns on again at rails of
+  1.8-1.9 V at -40 C, where it only lowers the pass's Vsd.
+- A tail floor. Eight 0.3u/100u NMOS in series with their gates on the rail
+  add a few tens of nA, growing with the rail, to the error amplifier's
+  0.5 uA PTAT tail, so the amplifier keeps a tail while the core is half on.
+
+The kick has no positive feedback. Its pull-up xlu is a PMOS with its gate
+on ground, so its current follows the rail and not the kick, and lift is
+loaded by the diode xld, so xkh is a mirror of a bounded difference of two
+currents and Rc limits what it pulls. The earlier headroom kick used a copy
+of d1's current as its pull-up, which the kick itself raises, and ngspice
+stopped where lift snapped. A ramp draws channel charge out of lift and hs
+through xlu and xhl; with 120 and 60 um2 gates both nodes went 80 mV under
+ground, where their diodes do not hold them, and the bandgap bench stopped at
+slow_cold. The gates are now 30 and 15 um2, with 1 pF on lift and 0.1 pF on
+hs.
+
+The pre-regulator now draws 2.13 uA instead of 1.72 uA at typical (stab_preg
+bench) and the whole circuit 16.92 uA instead of 16.49 uA (iq bench). The
+reference PSRR at 100 kHz is 60.6-61.2 dB at the three corners (psrr bench,
+59.5-60.2 dB before): the sense's gate is only 1.2 um2, on the filtered
+VREF, and VREG's own rejection at 100 kHz rose from 21.3 to 28.6 dB at
+typical with the larger tail.
+
+**Runs.** The DC sweeps and the ramps below ran on the bandgap alone with the
+bandgap bench's loads, the core extracted as the benches use it unless marked
+schematic (experiment decks, not in the repository; runs/startup-fix.log
+gives the source commit, the decks and every figure, failures too).
+
+- DC sweeps of the rail in 10 mV steps, up from 0 V and down from 3.6 V from
+  the started state, at ff, tt and ss at -40 C (extracted and schematic
+  core), tt at 27 C and ff and ss at 125 C: VREF on the two sweeps agrees
+  within 0.001% from 2.2 V up, and the up sweep is within 0.5% of its final
+  value from 1.28-1.49 V up. The old circuit's schematic sweep at ff, -40 C
+  was 32.7% apart at 2.2 V.
+- Ramps of 1 and 10 ms up to the corner's rail and back down at ff, tt and
+  ss at -40 C: no half-started point and no VREG collapse. VREF is within
+  0.5% from 1.38-1.47 V up on the 10 ms ramps. The 1 ms ramp at ff, -40 C
+  stopped ngspice on its way down at 1.69 ms, a 1.82 V rail, where the kick
+  turns on again in dropout; the other five converged. Ramps of 100 ms ran
+  on the sizing before the last one (gates of 120 and 60 um2 on xlu and xhl,
+  0.38 pF on lift) and converged with the same result.
+- Ramp bench, 10 ms ramp at -40 C: at fast_hot (ff with fast passives,
+  3.6 V, the ff_cold crossing) RESET_N is released 74.7 us after the rising
+  trip with VREF 0.004% off; at typical 91.1 us after it, 0.008% off.
+- The kick left open (xkh's drain on a net of its own) brings the
+  half-started state back in the DC up sweep at ff, -40 C (VREF 0.715 V at
+  2.0 V, extracted core), although the tail floor alone starts the 10 ms
+  ramp there; that run was made on the sizing before the last one, which
+  differs only in nodes that the open kick no longer drives.
+
+**Not met: the bgstart bench stops.** With each of the last three sizings,
+ngspice stops with "timestep too small" in the bench's 100 us ramp at a
+1.0-1.3 V rail, where the core starts while the headroom kick holds the pass
+on (with the committed sizing at typical at 32.9 us and at fast_hot at 30.8
+us; slow_cold at 41.8 us with the sizing before). The same ramp alone in a
+deck converges, and so do the bandgap bench's 10 us, 500 us and 3 ms ramps.
+The DC down sweep also stops at a 0.65 V rail at typical and at 0.56 V at
+ss, 125 C, as the old circuit's does at 0.58 V at typical. The rows of signoff/pending stay until every bench
+converges.
+
+**Earlier attempts**, all on commit 8d4c9d8 (runs/startup-experiment.log and
+runs/startup-signoff.log): a headroom kick in bgstart sensing vru cost 4 dB of
+PSRR at 100 kHz through its 40 um2 gate; the same kick in preg with a
+0.5u/40u sense on the filtered VREF cost 3 dB; with a 0.3u/4u sense and a
+1/40 or 1/80 copy of d1's current as the pull-up, lift snapped and ngspice
+stopped on 3 of 24 ramps, and one VREG collapse remained at 0.92 V.
