@@ -605,11 +605,15 @@ gives the source commit, the decks and every figure, failures too).
 **Not met: the bgstart bench stops.** With each of the last three sizings,
 ngspice stops with "timestep too small" in the bench's 100 us ramp at a
 1.0-1.3 V rail, where the core starts while the headroom kick holds the pass
-on (with the committed sizing at typical at 32.9 us and at fast_hot at 30.8
-us; slow_cold at 41.8 us with the sizing before). The same ramp alone in a
-deck converges, and so do the bandgap bench's 10 us, 500 us and 3 ms ramps.
-The DC down sweep also stops at a 0.65 V rail at typical and at 0.56 V at
-ss, 125 C, as the old circuit's does at 0.58 V at typical. The rows of signoff/pending stay until every bench
+on: with the committed sizing at typical at 32.9 us and at fast_hot at 30.8
+us. At slow_cold it converges with the committed sizing (it stopped at 41.8
+us with the sizing before), and there VREF overshoots 1.21% on the 1 ms ramp
+and is within 1% from a 2.75 V rail on the 100 us ramp. The same 100 us ramp
+alone in a deck converges, and so do the bandgap bench's 10 us, 500 us and 3
+ms ramps at the three corners. The DC down sweep also stops at a 0.65 V rail
+at typical and at 0.56 V at ss, 125 C, as the old circuit's does at 0.58 V at
+typical. The brown-out, cycle and between benches were not run on the
+committed sizing. The rows of signoff/pending stay until every bench
 converges.
 
 **Earlier attempts**, all on commit 8d4c9d8 (runs/startup-experiment.log and
