@@ -612,8 +612,9 @@ and is within 1% from a 2.75 V rail on the 100 us ramp. The same 100 us ramp
 alone in a deck converges, and so do the bandgap bench's 10 us, 500 us and 3
 ms ramps at the three corners. The DC down sweep also stops at a 0.65 V rail
 at typical and at 0.56 V at ss, 125 C, as the old circuit's does at 0.58 V at
-typical. The brown-out, cycle and between benches were not run on the
-committed sizing. The rows of signoff/pending stay until every bench
+typical. The cycle bench gives its six events at typical; the brown-out and
+between benches, and the cycle bench at slow_cold and fast_hot, were not run
+on the committed sizing. The rows of signoff/pending stay until every bench
 converges.
 
 **Earlier attempts**, all on commit 8d4c9d8 (runs/startup-experiment.log and
