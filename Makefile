@@ -14,6 +14,8 @@
 #   make mismatch-bandgap   30-sample mismatch run of the bandgap alone
 #   make ramp-sweep         ramp bench on 1 us to 100 ms ramps at the three
 #                           corners
+#   make ramp-sweep-cold    ramp bench on 1, 10 and 100 ms ramps at -40 C,
+#                           at tt and ff
 #   make crossings          each block's shortest bench, the ramp and the cycle
 #                           bench at the crossings of crossings/estrix-crossings.toml
 #   make trip-mismatch      trip bench, 30 mismatch samples at the three corners
@@ -41,6 +43,7 @@ SIMJ ?=
 CYCLE_OUT := build/signoff/cycle
 CYCLE_EVENTS := $(CYCLE_OUT)/spec/cycle/typical/events.txt
 RAMPS := 1u,10u,100u,1m,10m,100m
+COLD_RAMPS := 1m,10m,100m
 SWEEP_CORNERS := typical slow_cold fast_hot
 CROSSINGS := crossings/estrix-crossings.toml
 CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs,sf,fs
@@ -54,7 +57,7 @@ MODEL_COMPARATOR_SAMPLES ?= 60
 TIMEFORMAT := cpu %U s user %S s sys, %R s wall
 
 .PHONY: all test unit layout signoff pending cycle plot-cycle mismatch-bandgap ramp-sweep crossings clean plot-layout \
-	trip-mismatch model-sweep trip-temp release-temp iq-rail glitch plot-datasheet
+	ramp-sweep-cold trip-mismatch model-sweep trip-temp release-temp iq-rail glitch plot-datasheet
 
 all: test
 
@@ -110,6 +113,15 @@ ramp-sweep: layout
 	  for corner in $(SWEEP_CORNERS); do \
 	    run signoff sim signoff/estrix.toml ramp --corner $$corner --at tramp=$(RAMPS) --at vdd=3.3 --samples 0 --out build/ramp-sweep/$$corner -j $(JOBS); \
 	  done; $(SWEEP_TAIL); } 2>&1 | tee runs/ramp-sweep.log
+
+# Slow ramps at -40 C, where the bandgap once stayed half-started: the ramp
+# bench on 1, 10 and 100 ms ramps at tt and at ff (bcs passives), on a 3.3 V
+# rail and, at ff, also on its own 3.6 V
+ramp-sweep-cold: layout
+	@mkdir -p runs
+	{ $(SWEEP_HEAD); \
+	  run signoff sim signoff/estrix.toml ramp --corner typical,fast_hot --at tramp=$(COLD_RAMPS) --at temp=-40 --samples 0 --out build/ramp-sweep-cold -j $(JOBS); \
+	  $(SWEEP_TAIL); } 2>&1 | tee runs/ramp-sweep-cold.log
 
 # The ramp rows fix a 3.3 V rail, so the ramp bench also runs once on a
 # 3.135 V rail at ff_hot_low, the fast and hot crossing at low supply.

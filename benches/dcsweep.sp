@@ -12,13 +12,8 @@ xlc ibc ibc vdd vdd sg13_hv_pmos w=2u l=4u
 xld ibd ibd vdd vdd sg13_hv_pmos w=2u l=4u
 cv vref 0 50f
 
-* seed of the down sweep's first point
-* Every node sits at 0 V on a 0 V rail, so these nodesets are exact for the
-* transient's and the up sweep's first points. Before the down sweep they are
-* set to the transient's started values at 3.6 V.
-.param ns_vref = 0
-.param ns_vreg = 0
-.nodeset v(vref)={ns_vref} v(xbg.vreg)={ns_vreg}
+* No nodeset: ngspice applies one to every point of a .dc sweep, and a
+* nodeset at 0 V held the up sweep 2-2.5% low at -40 C.
 
 vp_vdd p_vdd 0 {vdd}
 .save v(vdd) v(vref) v(xbg.vreg) v(p_vdd)
@@ -43,12 +38,10 @@ if (mean(at_top) eq 0) | (mean(at_vdd) eq 0)
   let at_vdd = 1
 end
 let vs_top = mean(v(vref)*at_top)/mean(at_top)
-let vg_top = mean(v(xbg.vreg)*at_top)/mean(at_top)
 let vs_vdd = mean(v(vref)*at_vdd)/mean(at_vdd)
 let vdd_set = v(p_vdd)[0]
 set vdd_set = "$&vdd_set"
 set vs_top = "$&vs_top"
-set vg_top = "$&vg_top"
 set vs_vdd = "$&vs_vdd"
 echo "vref_started = $vs_top"
 echo "vref_vdd_started = $vs_vdd"
@@ -57,9 +50,10 @@ echo "vref_vdd_started = $vs_vdd"
 * started state that are no DC solution: an operating point from their node
 * voltages, and a transient from them, both return to the started state
 * within 50 us. The core runs on tens of nanoamperes, so the up sweep
-* tightens the current and voltage tolerances (with 20 mV steps, vntol 1e-8
-* was needed as well at fast_hot, 125 C).
-option reltol=1e-5 abstol=1e-15 vntol=1e-8
+* tightens the current and voltage tolerances and allows 200 Newton
+* iterations a point instead of 50 (with 50 it stopped at a 0.36 V rail at
+* slow_cold, 125 C, and accepted points 0.4% low at fast_hot, 125 C).
+option reltol=1e-5 abstol=1e-15 vntol=1e-8 itl2=200
 
 * up from 0 V in 20 mV steps, 181 points, each from the last
 dc vs 0 3.6 0.02
@@ -70,11 +64,9 @@ if n ne 181
   set ok = 0
 end
 
-* down from 3.6 V, its first point seeded with the started state
+* down from 3.6 V, its first point checked against the started state below
 * Reset drops the tighter tolerances, so the down sweep runs at the project's.
 * At the tighter ones it stopped at a 0.49 V rail at typical, 125 C.
-alterparam ns_vref = $vs_top
-alterparam ns_vreg = $vg_top
 reset
 dc vs 3.6 2.2 -0.02
 set down = $curplot
