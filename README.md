@@ -151,6 +151,34 @@ Long sweeps are make targets recorded in runs/ (see the Makefile): the model's
 the ramp-rate sweep and the crossings, and the runs behind the datasheet's
 curves, which `make plot-datasheet` draws into doc/plots/.
 
+## Simulating Estrix in your own deck
+
+The IP is the subcircuit `estrix VDD VSS RESET_N` in ip/estrix.spice. It
+needs ip/bandgap.spice and the leaf cells of ip/ (preg, bgcore, bgamp,
+bgstart, bias, divider, comp, uvdet, delay, schmitt, outdrv), the kit's
+corner libraries and the kit's .spiceinit, which loads the PSP and r3_cmc
+models. RESET_N is open-drain: give it a pull-up to the rail. The deck
+benches/plain.sp is such a testbench with nothing else in it: a rail source
+through 1 Ohm, 100 kOhm and 20 pF on RESET_N, a 2 us maximum step, a 20 us
+power-up, a fall at 1 V/ms to 0 V and a second power-up.
+
+Every deck needs the project's simulator options (signoff/estrix.toml,
+[spice]):
+
+    .option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 cshunt=1e-15
+
+and one thread a run (`set num_threads=1` in .spiceinit). cshunt=1e-15 puts
+1 fF from every node to ground, less than any drawn node carries. Without it
+a 1 V/ms fall with a 2 us maximum step stopped ngspice at the comparator's
+decision at slow_cold (doc/design-notes.md, Plain decks).
+
+The circuit starts from 0 V on any ramp. A deck that starts at the full rail
+from the DC operating point instead should give ngspice a first guess of the
+released state, as benches/released.inc does (VREF, vru and VREG of the
+bandgap, the logic nodes at their rails), and check at t = 0 that VREF and
+RESET_N are where they settle. Without that guess the operating point failed
+in some runs of our benches.
+
 ## Tools needed
 
 ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with pytest and
