@@ -1,10 +1,12 @@
 Design review
 =============
 
-Estrix was reviewed three times: the architecture plan before any circuit
+Estrix was reviewed four times: the architecture plan before any circuit
 existed (DR-1 to DR-9), the plan again for two cases worked through in
-simulation (cases 1 and 2), and the first circuit with the plan's second
-revision (R-1 to R-10, RV-1). The table below holds every fault that these
+simulation (cases 1 and 2), the first circuit with the plan's second
+revision (R-1 to R-10, RV-1), and the whole circuit once the specification
+was built, with supply profiles that the benches did not cover (S-1 to
+S-7). The table below holds every fault that these
 reviews showed, with its fix and the bench or run that covers it.
 
 A fault is *serious* when the part fails a requirement in use or a bench
@@ -286,6 +288,90 @@ fast_hot.
      - None. The switch stays on the deglitched GOOD (R-1).
      - ripup bench, row release_under_ripple
      - rejected, no change
+   * - S-1
+     - The half-started bandgap. On a 0-to-3.6 V ramp of 10 ms at ff, -40 C,
+       RESET_N was released 1.28 ms before the rail passed the rising trip,
+       with VREF 27.7% low (runs/startup-before.log). The start-up's sense
+       on vru was past its threshold with VREG near 0.8 V, and the
+       pre-regulator's tail, mirrored from the core, starved. The DC points
+       of that state are unstable (a transient from their node voltages
+       leaves them within 200 us), but a slow ramp drifts through them for
+       milliseconds.
+     - serious
+     - A headroom kick in preg, which holds the pass on while VREG is less
+       than a PMOS threshold above the filtered VREF, with a pull-up from the
+       rail and a diode on its node, so it has no positive feedback. A tail
+       floor from the rail for the error amplifier.
+     - rows bandgap_one_state (DC sweep up and down, 9 points a corner set),
+       slow_ramp_hold, slow_ramp_single_release, slow_ramp_vref_at_release
+       (10 ms ramp at -40 C, every corner); fault headroom_kick_open;
+       runs/startup-fix.log, runs/ramp-sweep-cold.log
+     - shown
+   * - S-2
+     - A 1 us dip from 3.6 V to 2.6 V at ff, 125 C with wcs passives did not
+       assert RESET_N (cycle bench, five events of six). COK was low 0.51 us
+       and the rail's return lifted the deglitch Schmitt's upper threshold
+       from 1.6 to 2.2 V, away from the filter node.
+     - serious
+     - The deglitch decides on the fall of its filter towards ground, at the
+       Schmitt's lower threshold, which the rail's return only moves towards
+       the falling node. C_f 1.39 pF keeps the deglitch at 0.30-0.42 us.
+     - cycle bench at the three corners (row function) and at the seven
+       crossings (runs/deglitch-crossings.log, runs/crossings.log)
+     - shown
+   * - S-3
+     - Plain decks (the whole circuit, the rail source, the pull-up and load,
+       the project's options) stopped ngspice at the end of blanking on a
+       20 us power-up at typical and slow_cold, and at the falling trip on a
+       1 V/ms fall at slow_cold (runs/plain-before.log). Our benches
+       converged only through their own aids.
+     - serious
+     - cap_cmim of 6-30 fF on every switching node of delay, comp and
+       schmitt, the blanking comparator's first stage bounded to two NMOS
+       drops, and cshunt=1e-15 in the project's simulator options, named in
+       the README.
+     - plain bench, row plain_deck_events (5 events) at the three corners
+       and at the seven crossings (runs/crossings.log)
+     - shown
+   * - S-4
+     - On 10 ms and 100 ms ramps VREG collapsed and recovered every 0.3-0.5
+       ms at a 0.85-1.05 V rail, and plain decks of a 100 ms ramp stopped
+       there at slow_cold and at ff, -40 C.
+     - moderate
+     - The headroom kick of S-1 holds the pass on at those rails.
+     - runs/startup-fix.log (bandgap alone, 10 ms and 100 ms ramps at -40 C,
+       no collapse), runs/ramp-sweep-cold.log
+     - shown
+   * - S-5
+     - A train of 50 COK pulses of 100 ns at 1 MHz emptied VCAP at ss with
+       bcs passives, -40 C, with no movement of the deglitch.
+     - minor
+     - None: the discharge latch flipped within one time step after a
+       rejected step. On the mended deglitch the train takes 3 uV from VCAP
+       with the bench's step and with a 10 ns maximum step.
+     - delay bench at the crossings (runs/deglitch-crossings.log)
+     - closed, simulator artefact
+   * - S-6
+     - CI took 138-157 CPU-minutes against a 150 CPU-minute budget, with
+       about 10% spread from run to run.
+     - moderate
+     - The trip, ripple, brown-out and step benches start released from the
+       DC operating point, steered by benches/released.inc and checked at
+       t = 0 (VREF within 0.5% of its settled value, RESET_N released), and
+       the benches save only the nodes they read.
+     - the fresh-clone CI run named in the README
+     - shown
+   * - S-7
+     - doc/plots/cycle.png named a folder that no longer exists and said
+       "schematic" although the core is extracted. Restoring the
+       schematic's selft=0 on Magic's netlist was an open question.
+     - minor
+     - The plot names its generator and reads the extracted cells from the
+       run. selft switches a model feature, not a drawn one, so the restored
+       netlist is signed off through the ``extracted`` key (design notes,
+       Bandgap core layout).
+     - make plot-cycle; tests/test_plot_cycle.py
+     - shown
 
 Second review of the plan
 -------------------------
@@ -328,3 +414,16 @@ RV-1 records the obvious alternative, a switch driven from the released
 state. It would hold the rising-trip ratio through the whole delay, and each
 low half of a 300 mV ripple on a 3.135 V rail would then restart the delay,
 so the part would stay in reset for as long as the ripple lasted.
+
+Review of the built circuit
+---------------------------
+
+S-1 and S-3 are the faults a user meets first: a slow supply at cold, and a
+testbench of one's own. The half-started bandgap was never a resting state
+that a transient keeps, but a slow ramp lingers near it long enough for the
+detector and the comparator to decide on a wrong reference. The headroom
+kick ends it by watching the loop's headroom instead of the core's output.
+The DC sweep row is cheap and finds a second DC branch where one exists, as
+the planted fault shows, but on the old circuit its up sweep did not reach
+the half-started points at ff, -40 C without a biased first guess, so the
+10 ms ramp rows are the firm evidence for S-1 (runs/startup-before.log).
