@@ -130,6 +130,7 @@ xmh rx x1 vss vss sg13_hv_nmos w=2u l=1u         ; Ron ~1 k against R_x 24 k, dr
 xcc c vss cap_cmim w=8u l=8u                     ; 96 fF against MP2's 30 fF from the rail
 xmi1p x1 c vdd vdd sg13_hv_pmos w=1u l=2u        ; L 2 um: shoot-through under 1 uA
 xmi1n x1 c vss vss sg13_hv_nmos w=1u l=2u
+xcx1 x1 vss cap_cmim w=4u l=4u                   ; 24 fF: the snap of c through xmh takes a few steps, not one
 
 * deglitch, 400 k into 1 pF
 xrd1 x1 d1 vss rppd w=0.5u l=192u b=0            ; 385 squares, 100 k
@@ -145,4 +146,7 @@ xms3 sp dok vss vdd sg13_hv_pmos w=1u l=1u       ; feedback, rising threshold
 xms4 dok x2 sn vss sg13_hv_nmos w=1u l=1u
 xms5 sn x2 vss vss sg13_hv_nmos w=1u l=1u
 xms6 sn dok vdd vss sg13_hv_nmos w=1u l=1u       ; feedback, falling threshold
+xcsp sp vss cap_cmim w=2u l=2u                   ; 6 fF on each stack node, as the delay's Schmitt triggers
+xcsn sn vss cap_cmim w=2u l=2u
+xcdk dok vss cap_cmim w=4u l=4u                  ; 24 fF
 .ends uvdet
