@@ -15,7 +15,7 @@
 #   make ramp-sweep         ramp bench on 1 us to 100 ms ramps at the three
 #                           corners
 #   make ramp-sweep-cold    ramp bench on 1, 10 and 100 ms ramps at -40 C,
-#                           at tt and ff
+#                           at tt, 3.3 V and ff, 3.6 V
 #   make crossings          each block's shortest bench, the ramp and the cycle
 #                           bench at the crossings of crossings/estrix-crossings.toml
 #   make trip-mismatch      trip bench, 30 mismatch samples at the three corners
@@ -115,12 +115,16 @@ ramp-sweep: layout
 	  done; $(SWEEP_TAIL); } 2>&1 | tee runs/ramp-sweep.log
 
 # Slow ramps at -40 C, where the bandgap once stayed half-started: the ramp
-# bench on 1, 10 and 100 ms ramps at tt and at ff (bcs passives), on a 3.3 V
-# rail and, at ff, also on its own 3.6 V
+# bench on 1, 10 and 100 ms ramps at tt, 3.3 V and at ff (bcs passives),
+# 3.6 V. The two corners run side by side, as a 100 ms run takes about 45
+# minutes.
 ramp-sweep-cold: layout
-	@mkdir -p runs
+	@mkdir -p runs; rm -rf build/ramp-sweep-cold; mkdir -p build/ramp-sweep-cold
 	{ $(SWEEP_HEAD); \
-	  run signoff sim signoff/estrix.toml ramp --corner typical,fast_hot --at tramp=$(COLD_RAMPS) --at temp=-40 --samples 0 --out build/ramp-sweep-cold -j $(JOBS); \
+	  ( run signoff sim signoff/estrix.toml ramp --corner typical --at tramp=$(COLD_RAMPS) --at temp=-40 --at vdd=3.3 --samples 0 --out build/ramp-sweep-cold/typical -j 3; echo $$? > build/ramp-sweep-cold/typical.rc ) & \
+	  ( run signoff sim signoff/estrix.toml ramp --corner fast_hot --at tramp=$(COLD_RAMPS) --at temp=-40 --at vdd=3.6 --samples 0 --out build/ramp-sweep-cold/fast_hot -j 3; echo $$? > build/ramp-sweep-cold/fast_hot.rc ) & \
+	  wait; \
+	  for corner in typical fast_hot; do [ "$$(cat build/ramp-sweep-cold/$$corner.rc 2>/dev/null)" = 0 ] || status=1; done; \
 	  $(SWEEP_TAIL); } 2>&1 | tee runs/ramp-sweep-cold.log
 
 # The ramp rows fix a 3.3 V rail, so the ramp bench also runs once on a
