@@ -355,7 +355,7 @@ fast_hot.
      - CI took 138-157 CPU-minutes against a 150 CPU-minute budget, with
        about 10% spread from run to run.
      - moderate
-     - The trip, ripple, brown-out and step benches start released from the
+     - The ripple, brown-out and step benches start released from the
        DC operating point, steered by benches/released.inc and checked at
        t = 0 (VREF within 0.5% of its settled value, RESET_N released), and
        the benches save only the nodes they read.

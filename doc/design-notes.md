@@ -554,8 +554,9 @@ trtol settings (runs/plain-before.log, the old circuit).
   converges with 1 fF from every node to ground (cshunt), and also with
   10 fF or with trtol 1, which take 5% and 38% longer than 1 fF. Fix:
   cshunt=1e-15 in the project's simulator options ([spice] options in
-  signoff/estrix.toml), so that every deck has it. The cycle, trip, ripple
-  and glitch benches no longer set it themselves.
+  signoff/estrix.toml), so that every deck has it. The cycle, ripple and
+  glitch benches no longer set it themselves; the trip bench, back in its
+  powered-up form, still repeats it.
 - **The plain bench.** benches/plain.sp is such a deck with a 2 us maximum
   step and nothing of its own: a 20 us power-up to the corner's supply, a
   fall at 1 V/ms through the falling trip and V_det to 0 V, and a 20 us
@@ -687,15 +688,18 @@ stopped on 3 of 24 ramps, and one VREG collapse remained at 0.92 V.
 
 ## Benches from the operating point, and the DC sweep
 
-- **Starting released from the DC operating point.** The trip, ripple,
-  brown-out and step benches spent half their time or more powering up and
-  waiting out the release delay before their event. They now start at the
+- **Starting released from the DC operating point.** The ripple, brown-out
+  and step benches spent half their time or more powering up and waiting out
+  the release delay before their event. They now start at the
   corner's supply from the DC operating point, which the start-up rows show
   to be the only one from a 1.5 V rail up, and each checks at t = 0 that VREF
   is within 0.5% of its value 20 us later and that RESET_N is released, or
-  prints no figure. A trip run at typical took 58 against 95 CPU-s with the
-  same trip to 0.1 mV, and a brown-out run at typical gave the same overshoot
-  and release delay within 0.2 us.
+  prints no figure. A brown-out run at typical gave the same overshoot and
+  release delay within 0.2 us. The trip bench started the same way (58
+  against 95 CPU-s at typical, the same trip to 0.1 mV), but in the CI run of
+  a927fde its operating point failed inside the model bench at slow_cold
+  (gmin and source stepping failed, VREF 20% off at t = 0, refused by the
+  check), so the trip bench powers up again.
 - **The operating point failed without a first guess.** Newton, gmin
   stepping and source stepping all failed in some runs (the step bench at
   typical, the ripple bench at typical, 100 kHz), and ngspice then went on
