@@ -30,6 +30,8 @@
 #   make release-temp       ramp bench on a 500 us ramp from -40 to 125 C
 #   make iq-rail            circuit current on a rail ramped from 0 to 3.6 V
 #   make glitch             longest rail dip that leaves RESET_N released
+#   make nodesets           benches/released.inc, the operating point's first
+#                           guess, from a power-up at slow_cold
 # make plot-datasheet draws the datasheet's curves in doc/plots/ from runs/.
 # JOBS (default 2) is the number of ngspice runs at once.
 SHELL := /bin/bash
@@ -57,7 +59,7 @@ MODEL_COMPARATOR_SAMPLES ?= 60
 TIMEFORMAT := cpu %U s user %S s sys, %R s wall
 
 .PHONY: all test unit layout signoff pending cycle plot-cycle mismatch-bandgap ramp-sweep crossings clean plot-layout \
-	ramp-sweep-cold trip-mismatch model-sweep trip-temp release-temp iq-rail glitch plot-datasheet
+	ramp-sweep-cold nodesets trip-mismatch model-sweep trip-temp release-temp iq-rail glitch plot-datasheet
 
 all: test
 
@@ -84,6 +86,12 @@ build/pex/bgcore.spice: build/gds/bgcore.gds layout/restore_selft.py
 	signoff extract layout/magic.toml bgcore
 	@mkdir -p $(@D)
 	$(PYTHON) layout/restore_selft.py build/extracted/bgcore.spice $@
+
+# benches/released.inc, the first guess of the operating point that the trip,
+# ripple, step and brownout benches start from: the state after a power-up at
+# slow_cold, the corner where the operating point is hardest to find
+nodesets: layout
+	signoff sim signoff/estrix.toml nodeset --corner slow_cold --samples 0
 
 cycle: layout
 	signoff sim signoff/estrix.toml cycle --corner typical --samples 0 --out $(CYCLE_OUT)

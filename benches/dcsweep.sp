@@ -6,6 +6,11 @@ Estrix DC sweep of the rail: one operating point of the bandgap from 2.2 V up
 vs src 0 dc 0 pwl(0 0 10u 3.6 250u 3.6 260u {vdd} 400u {vdd})
 rs src vdd 1
 
+* Sparse 1.3 rather than the project's KLU: with KLU the operating point at a
+* 0 V rail, where every device is off, met a singular matrix and failed at
+* 5 of the 9 corner and temperature points
+.option sparse
+
 * bandgap alone, loads of the bandgap bench
 xbg vdd 0 vref ibc ibd bandgap
 xlc ibc ibc vdd vdd sg13_hv_pmos w=2u l=4u

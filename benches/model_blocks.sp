@@ -1,5 +1,9 @@
 Estrix model bench: bandgap and divider at the falling trip
 .include ip/bandgap.spice
+* The model bench's decks run on Sparse 1.3, not the project's KLU: ngspice
+* runs noise analyses on Sparse 1.3 only, and under KLU the comparator's
+* mismatch deck met singular matrices on its operating points
+.option sparse
 
 * The model bench (model/bench.py) gives vrail, the rail at the falling trip,
 * and vrise, the rail at the rising trip, and reads the files written below.

@@ -1,4 +1,8 @@
 Estrix model bench: comparator thresholds and input noise at the falling trip
+* The model bench's decks run on Sparse 1.3, not the project's KLU: ngspice
+* runs noise analyses on Sparse 1.3 only, and under KLU the comparator's
+* mismatch deck met singular matrices on its operating points
+.option sparse
 
 * The model bench gives the rail, VREF and the bias current that the bandgap
 * deck found at the same corner, and slope, the rate of VTAP on the trip

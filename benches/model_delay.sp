@@ -1,4 +1,8 @@
 Estrix model bench: deglitch time of the delay block
+* The model bench's decks run on Sparse 1.3, not the project's KLU: ngspice
+* runs noise analyses on Sparse 1.3 only, and under KLU the comparator's
+* mismatch deck met singular matrices on its operating points
+.option sparse
 
 * The model bench gives the rail and the delay's bias current from the
 * bandgap deck. The operating point is the released state (cb and VCAP at

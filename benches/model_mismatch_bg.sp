@@ -1,5 +1,9 @@
 Estrix model bench: one mismatch sample of VREF and k_f
 .include ip/bandgap.spice
+* The model bench's decks run on Sparse 1.3, not the project's KLU: ngspice
+* runs noise analyses on Sparse 1.3 only, and under KLU the comparator's
+* mismatch deck met singular matrices on its operating points
+.option sparse
 
 * The model bench runs this deck once for each sample, each with its own seed.
 .param vrail = 2.85

@@ -1,4 +1,8 @@
 Estrix model bench: mismatch samples of the comparator's falling threshold
+* The model bench's decks run on Sparse 1.3, not the project's KLU: ngspice
+* runs noise analyses on Sparse 1.3 only, and under KLU the comparator's
+* mismatch deck met singular matrices on its operating points
+.option sparse
 
 * The model bench repeats every line that holds @ once for each sample, @
 * standing for the sample's number. The copies share the rail, VREF and the

@@ -1,16 +1,22 @@
 Estrix trip bench: falling trip and hysteresis on a slow rail sweep
 .include ip/bandgap.spice
 .include ip/estrix.spice
+.include benches/released.inc
 
 .param vtop = 2.96
 .param rate = 500
-.param tsw = {350u + (vdd - vtop)/5000}
+.param thold = 20u
+.param tsw = {thold + (vdd - vtop)/5000}
 .param rise = 1
 
-* rail: up in 20 us, held until released, down at 5 V/ms to just above the
-* trip window, then swept at 0.5 V/ms; the sweep turns 40 us after RESET_N
-* asserts, so a run spends its time near its own trips
-vsup vsrc vmid pwl(0 0 20u {vdd} 350u {vdd} {tsw} {vtop})
+* rail: from the operating point at {vdd}, held 20 us, down at 5 V/ms to just
+* above the trip window, then swept at 0.5 V/ms; the sweep turns 40 us after
+* RESET_N asserts, so a run spends its time near its own trips
+* The run starts released from the DC operating point, which the start-up
+* rows show to be the only one from a 1.5 V rail up. The control block checks
+* it: VREF at t = 0 within 0.5% of VREF at the end of the hold, and RESET_N
+* high, or the run prints no figure.
+vsup vsrc vmid pwl(0 {vdd} {thold} {vdd} {tsw} {vtop})
 bsweep vmid 0 v = v(sweep)
 rsrc vsrc vdd 1
 xdut vdd 0 rst estrix
@@ -35,10 +41,10 @@ bdone_i 0 done i = 1n*1e5*(rise*u(v(turn) - 1.5)*0.5*(1 + tanh((v(xdut.cok) - 1.
 * steps of a fraction of a microsecond; a 1 us step across them stops
 * ngspice. Windows: the main comparator within 3 mV of VREF or its second
 * stage between the rails, the blanking comparator within 15 mV, VCAP at
-* 0.55-0.72 of the rail (the Schmitt's upper threshold), and the first 40 us.
+* 0.55-0.72 of the rail (the Schmitt's upper threshold).
 * A 1 us lag keeps the window from switching within one Newton solve.
 .param fpace = 250k
-bwin_i 0 win i = 1f*(min(1, near(v(xdut.vtap) - v(xdut.vref), 3m) + mid(v(xdut.xcmp.y)) + near(v(xdut.xdly.cb) - v(xdut.xdly.vt), 15m) + band(v(xdut.vcap)/v(vdd), 0.55, 0.72) + 0.5*(1 + tanh((40u - time)/1u))) - v(win))/1u
+bwin_i 0 win i = 1f*(min(1, near(v(xdut.vtap) - v(xdut.vref), 3m) + mid(v(xdut.xcmp.y)) + near(v(xdut.xdly.cb) - v(xdut.xdly.vt), 15m) + band(v(xdut.vcap)/v(vdd), 0.55, 0.72)) - v(win))/1u
 cwin win 0 1f
 bpace pace 0 v = v(win)*sin(2*pi*fpace*time)
 cpace pace 0 1p
@@ -46,20 +52,37 @@ cpace pace 0 1p
 .func band(x, lo, hi) = 0.25*(1 + tanh((x - lo)/0.005))*(1 + tanh((hi - x)/0.005))
 .func mid(y) = 0.25*(1 + tanh((y - 0.05)/5m))*(1 + tanh((v(vdd) - 0.05 - y)/5m))
 
+vp_thold p_thold 0 {thold}
 vp_tsw p_tsw 0 {tsw}
 vp_rise p_rise 0 {rise}
 
-* 1 fF from every node to ground, less than any drawn node carries: without
-* it a few runs in a hundred stop at a comparator's decision even when paced
-.option cshunt=1e-15
-.save v(vdd) v(rst) v(xdut.cok) v(xdut.dok) v(turn) v(done) v(p_tsw) v(p_rise)
-.tran 0.5u 3.5m 0 1u
+.save v(vdd) v(rst) v(xdut.vref) v(xdut.cok) v(xdut.dok) v(turn) v(done) v(p_thold) v(p_tsw) v(p_rise)
+.tran 0.5u 3m 0 1u
 
 .control
 stop when v(done) > 1
 run
+let thold = v(p_thold)[0]
 let tsw = v(p_tsw)[0]
 let full = v(p_rise)[0]
+
+* start from the operating point: settled and released
+let vref0 = v(xdut.vref)[0]
+let rst0 = v(rst)[0]
+let vdd0 = v(vdd)[0]
+meas tran vref_hold find v(xdut.vref) at=$&thold
+let start_err_pct = 100*abs(vref0 - vref_hold)/vref_hold
+echo "start_err_pct = $&start_err_pct"
+echo "rst0 = $&rst0"
+if start_err_pct gt 0.5
+  echo "no figures: VREF at t = 0 is off its settled value"
+  quit 1
+end
+if rst0 lt 0.9*vdd0
+  echo "no figures: RESET_N is not released at t = 0"
+  quit 1
+end
+
 meas tran t_fall when v(rst)=0.3 fall=1 td=$&tsw
 meas tran fall_v find v(vdd) at=$&t_fall
 meas tran t_cokf when v(xdut.cok)=1.4 fall=1 td=$&tsw

@@ -329,9 +329,13 @@ fast_hot.
      - cap_cmim of 6-30 fF on every switching node of delay, comp and
        schmitt, the blanking comparator's first stage bounded to two NMOS
        drops, and cshunt=1e-15 in the project's simulator options, named in
-       the README.
+       the README. The plain bench still stopped in a core npn at fast_hot
+       (CI of fee6179, 1.70 ms) and at the ff_cold crossing (55 us);
+       ngspice's KLU solver, now in the project's options and the README,
+       converges at both.
      - plain bench, row plain_deck_events (5 events) at the three corners
-       and at the seven crossings (runs/crossings.log)
+       and at the seven crossings (runs/crossings.log; ff_cold with KLU in
+       runs/crossings-plain-klu.log)
      - shown
    * - S-4
      - On 10 ms and 100 ms ramps VREG collapsed and recovered every 0.3-0.5

@@ -729,3 +729,67 @@ stopped on 3 of 24 ramps, and one VREG collapse remained at 0.92 V.
   two NMOS drops (1u/4u each, as the comparator's x), and the plain bench
   gives five events at the three corners and the seven crossings; the
   blanking time moved by under 0.3 us (delay bench).
+
+## Operating points at -40 C, the solver, and CI's CPU time
+
+- **The operating point still failed at -40 C.** In the CI run of fee6179
+  four ripple runs at slow_cold, -40 C and the step bench at slow_cold
+  stopped at their check at t = 0: Newton, gmin stepping and source stepping
+  failed, and ngspice's transient operating point ended 10 us into a
+  start-up with VREF 0.814 V (a transient from there settles to 1.0437 V in
+  300 us, so it was not a second DC state). Cause: the guess held VREF, vru,
+  VREG and the logic; the core's and the detector's bipolar nodes were left
+  to Newton, which does not reach them from zero at -40 C. A guess of every
+  node at its 27 C value failed the same way at ss and tt, -40 C, since the
+  junctions sit 130 mV higher there. Fix: benches/released.inc holds every
+  node of the circuit 400 us after a power-up at slow_cold, written by
+  benches/nodeset.py (`make nodesets`), with rail-level nodes as {vdd}. The
+  operating point then converges by Newton alone in 16-23 iterations at ss,
+  tt and ff, -40 C and at tt, 27 C, and through gmin stepping (560-1730
+  iterations) at 125 C at the three processes (decks of the step bench's
+  circuit at 3.3 V).
+- **Two of the trip bench's 60 mismatch runs at the corners stopped** with
+  "timestep too small" on the power-up (slow_cold sample 28 and fast_hot sample 19,
+  CI of fee6179). With the new guess the trip bench starts from the
+  operating point again (its check at t = 0 unchanged): sample 28 converges
+  and gives a falling trip of 2.8642 V. A run of both trips at typical,
+  27 C takes 53 CPU-s from the operating point (Sparse 1.3), against 95 on
+  average for the bench's runs powered up in CI.
+- **The plain bench stopped at fast_hot** at 1.70 ms (a 2.30 V rail on the
+  1 V/ms fall, everything smooth, 2 us steps; trouble named in a Q3 unit of
+  the core, x49) and at the ff_cold crossing at 55 us (x131). Tried at
+  fast_hot: itl4 30 and gmin 1e-11 (still stopped), abstol 1e-13 (passed at
+  fast_hot, stopped at ff_cold at 4.15 ms) and trtol 3 (passed at fast_hot).
+  ngspice's KLU solver in place of Sparse 1.3 passed both, with the same
+  figures elsewhere to the printed digits. Fix: klu in the project's
+  simulator options and in the README's list for users' decks; the stop is
+  numerical (the pivoting of one solver), not a state of the circuit.
+- **CI took 359 CPU-minutes** (fee6179, 8 jobs). The trip bench alone took
+  157 (99 runs at about 95 CPU-s), of which the 20 us power-up and the
+  release took half of the timepoints: 1183 in the first 20 us alone, from
+  the start-up circuits rather than the step pacer (without the pacer's
+  first 40 us a run had 3922 timepoints instead of 4085). A profile of a
+  run (perf) gave 26% in the PSP model, 8% in the r3 resistor model and 48%
+  in ngspice itself (VBIC, matrix). KLU cut the trip bench's runs to 0.55-
+  0.75 of their time with the same trip to 10 uV, and the operating point at
+  125 C, where gmin stepping spent 40 s in Sparse 1.3's reordering, to 16 s.
+- **KLU did not serve every deck.** A full run with klu in the project's
+  options (working tree of fb85b7e) failed in four places that Sparse 1.3
+  had passed: ngspice refuses a noise analysis under KLU (the model bench);
+  the DC sweep's operating point at a 0 V rail met a singular matrix at 5 of
+  its 9 points; the 10 ms ramp at fast_hot, -40 C stopped at 8.2 ms in a
+  core npn; and the trip bench's operating point at fast_hot, sample 19,
+  failed after Newton, gmin and source stepping and the transient
+  fallback. A second full run then found the model's comparator mismatch
+  deck passing through singular matrices on its operating points under KLU,
+  which the model bench's log check refuses. Fix: the model bench's decks,
+  the dcsweep deck and the ramp deck select Sparse 1.3 for the whole run,
+  each with its reason beside the option, and itl1 = 300 in the project's
+  options lets Newton finish sample 19's operating point under KLU (2752
+  iterations in all, 39 CPU-s; Sparse 1.3 took 42). The README tells users
+  the same.
+- **The 100 ms ramp at ff, -40 C converges under KLU** (runs/ramp100-klu.log:
+  one release, VREF 0.0003% off at release), where Sparse 1.3 stopped at a
+  0.97 V rail; but KLU stops the 10 ms ramp at the same corner, which is a
+  CI row. The ramp bench therefore stays on Sparse 1.3 and the 100 ms stop
+  stays in signoff/pending.
