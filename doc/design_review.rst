@@ -359,12 +359,16 @@ fast_hot.
      - CI took 138-157 CPU-minutes against a 150 CPU-minute budget, with
        about 10% spread from run to run.
      - moderate
-     - The ripple, brown-out and step benches start released from the
-       DC operating point, steered by benches/released.inc and checked at
-       t = 0 (VREF within 0.5% of its settled value, RESET_N released), and
-       the benches save only the nodes they read.
+     - The ripple, brown-out, step and trip benches start released from
+       the DC operating point, steered by benches/released.inc (every node
+       after a power-up at slow_cold, make nodesets) and checked at t = 0
+       (VREF within 0.5% of its settled value, RESET_N released); the
+       benches save only the nodes they read; ngspice's KLU solver in the
+       project's options. The new rows and the mended circuit had raised
+       the run to 359 CPU-minutes (fee6179); the fresh-clone run of bc97e4e
+       took 291 (the trip bench 76 instead of 157).
      - the fresh-clone CI run named in the README
-     - shown
+     - open: 291 CPU-minutes against 125
    * - S-7
      - doc/plots/cycle.png named a folder that no longer exists and said
        "schematic" although the core is extracted. Restoring the

@@ -53,7 +53,7 @@ core_ptat_gain).
 
 The figures below were simulated in ngspice 45 by `signoff run
 signoff/estrix.toml` in the CI run of 2026-12-23 on a fresh clone of commit
-a54da1d (the runs of 9d8825c and 1807de3 gave the same table). The bandgap core is simulated from its extracted layout
+bc97e4e, with an empty HOME. The bandgap core is simulated from its extracted layout
 (capacitance only, with the schematic's selft=0 restored) and every other
 block from its schematic. The runs cover the three corners of the locked
 limits (typical: tt, 3.3 V, 27 C; slow_cold: ss, wcs passives and npn,
@@ -61,45 +61,55 @@ limits (typical: tt, 3.3 V, 27 C; slow_cold: ss, wcs passives and npn,
 ramps and samples that each row sets; the range is over all of those runs.
 Its table is recorded in runs/signoff-table.md. `signoff run
 signoff/bgcore.toml` in the same run passed DRC, LVS and core_ptat_gain on
-the drawn core alone (SIGNOFF PASS).
+the drawn core alone (SIGNOFF PASS). signoff/estrix.toml ended SIGNOFF OPEN:
+all 44 rows met, and of the three planted faults startup_kick_open was not
+caught (signoff/pending).
 
 | row (specification) | limit | result, core extracted | state |
 |---|---|---|---|
-| falling trip, 3 corners x 3 temperatures | 2.765-2.935 V | 2.842-2.874 V | met |
-| falling trip, 30 mismatch samples at typical | 2.765-2.935 V | 2.822-2.883 V | met |
-| hysteresis | 50-150 mV | 104-109 mV | met |
+| falling trip, 3 corners x 3 temperatures | 2.765-2.935 V | 2.841-2.874 V | met |
+| falling trip, 30 mismatch samples at typical | 2.765-2.935 V | 2.833-2.880 V | met |
+| hysteresis | 50-150 mV | 104-110 mV | met |
 | RESET_N held from a 1.2 V rail, 10 us and 500 us ramps | <= 0.3 V | <= 0.019 V | met |
-| release after the rising trip | 30-200 us | 45-176 us | met |
+| release after the rising trip | 30-200 us | 46-177 us | met |
 | lowest RESET_N under 300 mV square ripple, 100 kHz and 1 MHz | >= 2.31 V | >= 3.17 V | met |
-| assertion after a 1 us step from 3.3 V to 2.6 V | <= 5 us | 1.67-1.97 us | met |
-| quiescent current at 3.3 V, typical | <= 30 uA | 16.5 uA | met |
+| assertion after a 1 us step from 3.3 V to 2.6 V | <= 5 us | 1.77-1.97 us | met |
+| quiescent current at 3.3 V, typical | <= 30 uA | 16.9 uA | met |
 | power cycle, six events (typical; every corner) | 6 | 6; 6 | met |
-| pre-regulator loop: phase, gain margin | >= 45 deg, >= 10 dB | 62-79 deg, 54-59 dB | met |
-| core amplifier loop: phase, gain margin | >= 45 deg, >= 10 dB | 70.3-71.2 deg, 18.1-18.6 dB | met |
+| pre-regulator loop: phase, gain margin | >= 45 deg, >= 10 dB | 59-74 deg, 49-53 dB | met |
+| core amplifier loop: phase, gain margin | >= 45 deg, >= 10 dB | 70.3-71.1 deg, 18.1-18.6 dB | met |
 | bandgap started at release, both ramps | <= 1% | <= 0.19% | met |
-| model against transistors, falling trip | <= 10 mV | 0.53-0.75 mV | met |
-| reference PSRR at 100 kHz (stretch; extracted core) | >= 45 dB | 59.5-60.2 dB | printed |
-| 3-sigma trip spread, 1000 model samples (stretch) | <= 2% | 1.40-1.78% | printed |
+| model against transistors, falling trip | <= 10 mV | 0.51-0.71 mV | met |
+| reference PSRR at 100 kHz (stretch; extracted core) | >= 45 dB | 60.4-61.0 dB | printed |
+| 3-sigma trip spread, 1000 model samples (stretch) | <= 2% | 1.08-1.41% | printed |
 
 The project's own rows (signoff/estrix.toml), from the same run:
 
 | row | limit | result, core extracted |
 |---|---|---|
-| falling trip, 30 mismatch samples at slow_cold and at fast_hot | 2.765-2.935 V | 2.803-2.889 V |
-| model's mean ± 3 sigma of the falling trip, 1000 samples | 2.765-2.935 V | 2.793-2.907 V |
-| release after dips of 0.4 to 3 us that asserted reset | 30-200 us | 48-107 us |
+| falling trip, 30 mismatch samples at slow_cold and at fast_hot | 2.765-2.935 V | 2.819-2.885 V |
+| model's mean ± 3 sigma of the falling trip, 1000 samples | 2.765-2.935 V | 2.803-2.898 V |
+| release after dips of 0.4 to 3 us that asserted reset | 30-200 us | 48-110 us |
 | RESET_N on rails ramped in 1-30 us to 2.90 and 2.93 V and held | <= 0.3 V | <= 0.021 V |
-| release under 100 kHz ripple from power-up; RESET_N after it | 30-200 us; >= 2.31 V | 77-168 us; >= 3.00 V |
-| release when the rail sags to 2.92 V in the delay; RESET_N after it | 30-200 us; >= 2.31 V | 77-161 us; 2.91 V |
+| release under 100 kHz ripple from power-up; RESET_N after it | 30-200 us; >= 2.31 V | 78-168 us; >= 3.00 V |
+| release when the rail sags to 2.92 V in the delay; RESET_N after it | 30-200 us; >= 2.31 V | 77-163 us; 2.91 V |
 | releases on each power-up ramp | exactly 1 | 1 |
-| V_bg_valid (all; slow_cold) | <= 2.2 V; <= 2.1 V | 1.38-1.54 V; 1.51 V |
-| V_det (all; slow_cold) | 2.2-2.7 V; 2.4-2.6 V | 2.43-2.56 V; 2.51 V |
+| one DC state: VREF on the rail's up and down sweeps, -40, 27, 125 C | <= 0.5% | <= 0.056% |
+| 10 ms ramp at -40 C: RESET_N held; releases; VREF at release | <= 0.3 V; 1; <= 0.5% | <= 0.014 V; 1; <= 0.0095% |
+| events of a plain deck (power-up, 1 V/ms fall, return) | 5 | 5 |
+| V_bg_valid (all; slow_cold) | <= 2.2 V; <= 2.1 V | 1.36-1.50 V; 1.48 V |
+| V_det (all; slow_cold) | 2.2-2.7 V; 2.4-2.6 V | 2.43-2.57 V; 2.51 V |
 | detector Q2: Vcb where DOK rises; Vce at the rail | ±0.1 V; <= 1.5 V | -3.6 to -1.6 mV; 0.38-0.66 V |
 | hysteresis switch Ron, share of Rh | <= 2% | 0.58-1.16% |
-| core loop gain over the side loop through VREG | >= 20 dB | 52-56 dB |
-| core loop step: overshoot; settling to 2% | <= 5%; <= 60 us | 0.005%; 26-37 us |
-| VREF overshoot after a brown-out to 1.5 V; release; RESET_N after | <= 5%; 30-200 us; >= 2.31 V | 2.0-3.9%; 85-162 us; >= 3.12 V |
+| core loop gain over the side loop through VREG | >= 20 dB | 53-57 dB |
+| core loop step: overshoot; settling to 2% | <= 5%; <= 60 us | <= 0.005%; 26-37 us |
+| VREF overshoot after a brown-out to 1.5 V; release; RESET_N after | <= 5%; 30-200 us; >= 2.31 V | 2.0-4.4%; 85-164 us; >= 3.13 V |
 | PTAT gain of the drawn core's banks and resistors (signoff/bgcore.toml) | -0.25 to +0.45% | -0.02 to +0.27% |
+
+The run took 17393 s user and 59 s sys (291 CPU-minutes) and 42 minutes on
+8 cores, against CI's budget of 150 CPU-minutes: over budget, and still open
+(doc/design-notes.md, Operating points at -40 C, the solver, and CI's CPU
+time).
 
 ## Model of errors and noise
 

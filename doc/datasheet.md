@@ -77,28 +77,29 @@ whole circuit in ngspice with the bandgap core from its extracted layout
 (capacitance only) and every other block from its schematic; *model* means
 the model of errors and noise with its parameters from block simulations at
 the corner, on the same netlists. The runs: *CI* is `signoff run
-signoff/estrix.toml` in the CI run recorded in runs/signoff-table.md;
+signoff/estrix.toml` in the CI run recorded in runs/signoff-table.md
+(fresh clone of commit bc97e4e);
 *sweep* is runs/model-sweep.log (`make model-sweep`); *mismatch* is
 runs/trip-mismatch.log (`make trip-mismatch`).
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| falling trip V_TF | rail falling at 0.5 V/ms, -40, 27 and 125 C | 2.842 | 2.854 | 2.874 | V | transistors, CI |
+| falling trip V_TF | rail falling at 0.5 V/ms, -40, 27 and 125 C | 2.841 | 2.853 | 2.874 | V | transistors, CI |
 | falling trip, mismatch | 30 samples at each corner | 2.803 | | 2.889 | V | transistors, mismatch |
 | falling trip, sigma | 30 samples at each corner | 11.8 | 12.9 | 14.6 | mV | transistors, mismatch |
 | falling trip, 3 sigma | 10,000 model samples at each corner | 1.18 | 1.32 | 1.51 | % | model, sweep |
 | falling trip, mean ± 3 sigma | 10,000 model samples at each corner | 2.800 | | 2.902 | V | model, sweep |
 | model against transistors | falling trip at each corner | 0.53 | 0.68 | 0.75 | mV | model, sweep |
-| rising trip V_TR | as V_TF | 2.945 | 2.961 | 2.980 | V | transistors, CI |
-| hysteresis V_TR - V_TF | as V_TF | 103.6 | 107.0 | 108.8 | mV | transistors, CI |
-| release delay | after the rail passes V_TR, 10 us and 500 us ramps | 44.7 | 73.9 | 175.6 | us | transistors, CI |
-| assertion time | 1 us step from 3.3 V to 2.6 V, to RESET_N < 0.3 V | 1.67 | | 1.97 | us | transistors, CI |
+| rising trip V_TR | as V_TF | 2.945 | 2.961 | 2.981 | V | transistors, CI |
+| hysteresis V_TR - V_TF | as V_TF | 104.0 | 107.7 | 109.8 | mV | transistors, CI |
+| release delay | after the rail passes V_TR, 10 us and 500 us ramps | 45.6 | 74.2 | 176.8 | us | transistors, CI |
+| assertion time | 1 us step from 3.3 V to 2.6 V, to RESET_N < 0.3 V | 1.77 | | 1.97 | us | transistors, CI |
 | deglitch | COK low to GOOD low, 2.85 V rail | 0.353 | 0.427 | 0.517 | us | schematic, sweep |
 | RESET_N low level | VDD from 1.2 V to V_TR, 10 us and 500 us ramps | | 0.016 | 0.019 | V | transistors, CI |
-| quiescent current | VDD 3.3 V, released, pull-up excluded | | 16.5 | | uA | transistors, CI |
+| quiescent current | VDD 3.3 V, released, pull-up excluded | | 16.9 | | uA | transistors, CI |
 | reference VREF | 2.85 V rail | 1.0346 | 1.0400 | 1.0437 | V | extracted core, sweep |
-| reference PSRR | 100 kHz, rail at the corner's VDD | 59.5 | | 60.2 | dB | extracted core, CI |
-| detector threshold V_DET | DOK rising | 2.43 | 2.56 | 2.56 | V | schematic, CI |
+| reference PSRR | 100 kHz, rail at the corner's VDD | 60.4 | | 61.0 | dB | extracted core, CI |
+| detector threshold V_DET | DOK rising | 2.43 | 2.57 | 2.57 | V | schematic, CI |
 | noise at the comparator input | 1 Hz to 1/(2 deglitch), estimate from .noise | 125 | 151 | 185 | uV rms | model, sweep |
 
 ## Typical curves

@@ -793,3 +793,13 @@ stopped on 3 of 24 ramps, and one VREG collapse remained at 0.92 V.
   0.97 V rail; but KLU stops the 10 ms ramp at the same corner, which is a
   CI row. The ramp bench therefore stays on Sparse 1.3 and the 100 ms stop
   stays in signoff/pending.
+- **CI after these fixes** (fresh clone of bc97e4e, empty HOME, idle
+  8-core machine): every run converged, all 44 rows met, SIGNOFF OPEN with
+  startup_kick_open the one item open; 17393 s user and 59 s sys, 291
+  CPU-minutes, 42 minutes. Summed run times by bench (wall time of each run
+  at 8 at once, in minutes): trip 76 (99 runs), ripple 46 (18), brownout 25
+  (6), ramp 23 (9), between 21 (18), ripup 19 (6), dcsweep 12 (9), dip 12
+  (3), the two faults' runs 16, cycle 8, plain 7, the rest 11, and the model
+  bench's own decks. Still over the 150 CPU-minute budget and the 125 aim;
+  the ripple bench's 1 MHz runs (about 4 minutes each for 200 us of 10 ns
+  edges) and the power-up benches are next.
