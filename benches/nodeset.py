@@ -48,9 +48,14 @@ def last_point(text):
 
 def nodeset_lines(point, vdd):
     """The .nodeset lines of a point: circuit nodes only, rail-level ones as {vdd}."""
-    rail = dict((n, x) for n, kind, x in point if kind == "voltage").get("v(vdd)")
+    volts = dict((n, x) for n, kind, x in point if kind == "voltage")
+    rail = volts.get("v(vdd)")
     if rail is None or abs(rail - vdd) > RAIL_TOL:
         raise spice.SimulationError(f"the rail in the raw file is {rail}, not {vdd}")
+    # the state to record is the released one: RESET_N pulled up to the rail
+    rst = volts.get("v(rst)")
+    if rst is None or abs(rst - vdd) > RAIL_TOL:
+        raise spice.SimulationError(f"RESET_N is {rst} V at the end of the power-up, not released")
     lines = []
     for name, kind, value in point:
         if kind != "voltage" or not (name.startswith("v(") and name.endswith(")")):

@@ -21,11 +21,6 @@ xdut vdd 0 rst estrix
 rpu vdd rst 100k
 cl rst 0 20p
 
-* Sparse 1.3 rather than the project's KLU: with KLU the 10 ms ramp at
-* fast_hot, -40 C stopped ngspice at 8.2 ms ("timestep too small" in a core
-* npn), which Sparse 1.3 converges
-.option sparse
-
 * parameter probes
 vp_tend p_tend 0 {tend}
 .save v(vdd) v(rst) v(xdut.vref) v(xdut.vtap) v(xdut.dok) v(p_tend)

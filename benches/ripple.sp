@@ -1,7 +1,7 @@
 Estrix ripple bench: no false reset under square ripple on the rail
-* The run starts released from the DC operating point at {vdd} (the start-up
-* rows show it to be the only one from a 1.5 V rail up; the control block
-* checks VREF and RESET_N at t = 0). After 10 us the rail carries 300 mV
+* The run starts released from the DC operating point at {vdd} (the DC sweep
+* row bandgap_one_state shows it to be the only one from a 2.2 V rail up;
+* the control block checks VREF and RESET_N at t = 0). After 10 us the rail carries 300 mV
 * peak-to-peak square ripple with 10 ns edges, watched for 22 periods or
 * 200 us, whichever is longer. The power-up under ripple is the ripup bench's.
 .include ip/bandgap.spice

@@ -12,10 +12,10 @@ Estrix trip bench: falling trip and hysteresis on a slow rail sweep
 * rail: from the operating point at {vdd}, held 20 us, down at 5 V/ms to just
 * above the trip window, then swept at 0.5 V/ms; the sweep turns 40 us after
 * RESET_N asserts, so a run spends its time near its own trips
-* The run starts released from the DC operating point, which the start-up
-* rows show to be the only one from a 1.5 V rail up. The control block checks
-* it: VREF at t = 0 within 0.5% of VREF at the end of the hold, and RESET_N
-* high, or the run prints no figure.
+* The run starts released from the DC operating point, which the DC sweep
+* row bandgap_one_state shows to be the only one from a 2.2 V rail up. The
+* control block checks it: VREF at t = 0 within 0.5% of VREF at the end of
+* the hold, and RESET_N high, or the run prints no figure.
 vsup vsrc vmid pwl(0 {vdd} {thold} {vdd} {tsw} {vtop})
 bsweep vmid 0 v = v(sweep)
 rsrc vsrc vdd 1

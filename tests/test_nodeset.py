@@ -14,7 +14,7 @@ RAW = """Title: * powerup
 Date: now
 Plotname: Transient Analysis
 Flags: real
-No. Variables: 6
+No. Variables: 7
 No. Points: 2
 Variables:
 \t0\ttime\ttime
@@ -23,6 +23,7 @@ Variables:
 \t3\tv(xdut.cok)\tvoltage
 \t4\tv(n.xdut.xm1.nsg13#di)\tvoltage
 \t5\ti(vsup)\tcurrent
+\t6\tv(rst)\tvoltage
 Values:
  0\t3.99e-04
 \t3.2
@@ -30,12 +31,14 @@ Values:
 \t3.2
 \t0.5
 \t-1e-5
+\t0.2
  1\t4.00e-04
 \t3.3
 \t1.04373
 \t3.2995
 \t0.6
 \t-2e-5
+\t3.2999
 """
 
 
@@ -51,7 +54,8 @@ def test_lines_rail_level_internal_and_bench_nodes():
     lines = nodeset.nodeset_lines(nodeset.last_point(RAW), 3.3)
     # VREF by value; COK 0.5 mV under the rail as {vdd}; the model's internal
     # node, the rail itself and the source current are left out
-    assert lines == [".nodeset v(xdut.vref)=1.04373", ".nodeset v(xdut.cok)={vdd}"]
+    assert lines == [".nodeset v(xdut.vref)=1.04373", ".nodeset v(xdut.cok)={vdd}",
+                     ".nodeset v(rst)={vdd}"]
 
 
 def test_a_node_2_mV_under_the_rail_keeps_its_value():
@@ -78,3 +82,8 @@ def test_garbled_value_fails():
 def test_missing_header_fails():
     with pytest.raises(SimulationError):
         nodeset.last_point(RAW.replace("No. Points: 2\n", ""))
+
+
+def test_unreleased_state_fails():
+    with pytest.raises(SimulationError):
+        nodeset.nodeset_lines(nodeset.last_point(RAW.replace("\t3.2999\n", "\t0.02\n")), 3.3)

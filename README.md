@@ -175,7 +175,7 @@ power-up, a fall at 1 V/ms to 0 V and a second power-up.
 Every deck needs the project's simulator options (signoff/estrix.toml,
 [spice]):
 
-    .option klu itl1=300 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 cshunt=1e-15
+    .option klu itl1=300 abstol=1e-13 method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 cshunt=1e-15
 
 and one thread a run (`set num_threads=1` in .spiceinit). cshunt=1e-15 puts
 1 fF from every node to ground, less than any drawn node carries. Without it
@@ -184,10 +184,11 @@ decision at slow_cold (doc/design-notes.md, Plain decks). klu selects
 ngspice's KLU solver: the same figures in about two thirds of the time, and
 the plain bench converges with it at fast_hot, where Sparse 1.3 stopped.
 itl1=300 lets Newton finish an operating point at 125 C that KLU otherwise
-gave up on. Use `.option sparse` instead of klu for a noise analysis (ngspice
-runs it on Sparse 1.3 only), for a .dc sweep of the rail from 0 V (KLU met a
-singular matrix there) and for a 10 ms ramp at ff, -40 C (KLU stopped at
-8.2 ms, Sparse 1.3 converges); our benches do the same
+gave up on. abstol=1e-13 sets ngspice's current tolerance to 0.1 pA: the
+circuit's slow branches carry a few nA, and with the default 1 pA a 10 ms
+ramp at ff, -40 C stopped. Use `.option sparse` instead of klu for a noise
+analysis (ngspice runs it on Sparse 1.3 only) and for a .dc sweep of the
+rail from 0 V (KLU met a singular matrix there); our benches do the same
 (doc/design-notes.md, Operating points at -40 C, the solver, and CI's CPU
 time).
 

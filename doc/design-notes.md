@@ -691,8 +691,8 @@ stopped on 3 of 24 ramps, and one VREG collapse remained at 0.92 V.
 - **Starting released from the DC operating point.** The ripple, brown-out
   and step benches spent half their time or more powering up and waiting out
   the release delay before their event. They now start at the
-  corner's supply from the DC operating point, which the start-up rows show
-  to be the only one from a 1.5 V rail up, and each checks at t = 0 that VREF
+  corner's supply from the DC operating point, which the DC sweep row
+  bandgap_one_state shows to be the only one from a 2.2 V rail up, and each checks at t = 0 that VREF
   is within 0.5% of its value 20 us later and that RESET_N is released, or
   prints no figure. A brown-out run at typical gave the same overshoot and
   release delay within 0.2 us. The trip bench started the same way (58
@@ -770,9 +770,9 @@ stopped on 3 of 24 ramps, and one VREG collapse remained at 0.92 V.
   the start-up circuits rather than the step pacer (without the pacer's
   first 40 us a run had 3922 timepoints instead of 4085). A profile of a
   run (perf) gave 26% in the PSP model, 8% in the r3 resistor model and 48%
-  in ngspice itself (VBIC, matrix). KLU cut the trip bench's runs to 0.55-
-  0.75 of their time with the same trip to 10 uV, and the operating point at
-  125 C, where gmin stepping spent 40 s in Sparse 1.3's reordering, to 16 s.
+  in ngspice itself (VBIC, matrix). KLU cut three trip runs (one at each
+  corner) to 0.54-0.77 of their time with the same trip to 10 uV, and an
+  operating point at ff, 125 C that took 41 s through gmin stepping to 16 s.
 - **KLU did not serve every deck.** A full run with klu in the project's
   options (working tree of fb85b7e) failed in four places that Sparse 1.3
   had passed: ngspice refuses a noise analysis under KLU (the model bench);
