@@ -3,6 +3,11 @@ Estrix delay bench: blanking, deglitch, release timer and output (delay, schmitt
 .include ip/schmitt.spice
 .include ip/outdrv.spice
 
+* Sparse 1.3 rather than the project's KLU: under KLU this block deck's time
+* step crawled at the ff_wcs and ff_hot_low crossings (unfinished after 30
+* minutes, against about 100 s for the other crossings and for Sparse 1.3)
+.option sparse
+
 .param tdip = 0.6u
 .param tstop = 600u
 .param ib27 = 0.2u

@@ -342,9 +342,12 @@ fast_hot.
        ms at a 0.85-1.05 V rail, and plain decks of a 100 ms ramp stopped
        there at slow_cold and at ff, -40 C.
      - moderate
-     - The headroom kick of S-1 holds the pass on at those rails.
+     - The headroom kick of S-1 holds the pass on at those rails; the
+       whole circuit's 100 ms ramp at ff, -40 C still stopped at a 0.97 V
+       rail until abstol=1e-13 and KLU went into the project's options.
      - runs/startup-fix.log (bandgap alone, 10 ms and 100 ms ramps at -40 C,
-       no collapse), runs/ramp-sweep-cold.log
+       no collapse), runs/ramp-sweep-cold.log (1, 10 and 100 ms at tt and
+       ff, -40 C, commit 4685e74), runs/ramp-100ms-slow-cold.log
      - shown
    * - S-5
      - A train of 50 COK pulses of 100 ns at 1 MHz emptied VCAP at ss with

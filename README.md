@@ -185,10 +185,12 @@ ngspice's KLU solver: the same figures in about two thirds of the time, and
 the plain bench converges with it at fast_hot, where Sparse 1.3 stopped.
 itl1=300 lets Newton finish an operating point at 125 C that KLU otherwise
 gave up on. abstol=1e-13 sets ngspice's current tolerance to 0.1 pA: the
-circuit's slow branches carry a few nA, and with the default 1 pA a 10 ms
+circuit's slow branches carry a few nA, and with the default 1 pA and KLU a 10 ms
 ramp at ff, -40 C stopped. Use `.option sparse` instead of klu for a noise
 analysis (ngspice runs it on Sparse 1.3 only) and for a .dc sweep of the
-rail from 0 V (KLU met a singular matrix there); our benches do the same
+rail from 0 V (KLU met a singular matrix there), and consider it for a deck
+of a single block driven by ideal sources (our delay block's deck crawled
+under KLU at two crossings); our benches do the same
 (doc/design-notes.md, Operating points at -40 C, the solver, and CI's CPU
 time).
 

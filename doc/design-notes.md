@@ -803,3 +803,27 @@ stopped on 3 of 24 ramps, and one VREG collapse remained at 0.92 V.
   bench's own decks. Still over the 150 CPU-minute budget and the 125 aim;
   the ripple bench's 1 MHz runs (about 4 minutes each for 200 us of 10 ns
   edges) and the power-up benches are next.
+- **The current tolerance was coarse for the circuit's slow branches.**
+  Under KLU the 10 ms ramp at fast_hot, -40 C still stopped at 8.2 ms, and
+  the ramp deck had been put on Sparse 1.3 for it, which left the 100 ms
+  ramp there stopping. Cause: ngspice's default abstol of 1 pA is a tenth of
+  a percent or more of the circuit's nanoamp branches (the start-up's 80 nA
+  pull-up, the headroom kick's 2-4 nA pull-up at a 0.9 V rail), so Newton
+  accepts points that are loose where those branches decide. abstol = 0.1
+  pA had already let the plain bench converge at fast_hot under Sparse 1.3.
+  Fix: abstol=1e-13 in the project's options and the README; the ramp deck
+  runs on KLU again. The 10 ms ramp at fast_hot, -40 C then converges under
+  KLU with the same figures as Sparse 1.3 gave (RESET_N at most 9.985 mV,
+  one release, VREF 0.0042% off at release).
+  `make ramp-sweep-cold` on commit 4685e74 (runs/ramp-sweep-cold.log): the
+  1, 10 and 100 ms ramps at tt, 3.3 V and ff, 3.6 V, -40 C all converge,
+  each with one release, RESET_N at most 11.7 mV and VREF within 0.093% at
+  release. The 100 ms ramp at ff, -40 C, which had stopped at a 0.97 V rail
+  under Sparse 1.3 and the default abstol, is among them.
+- **The delay block's deck crawled under KLU** at the ff_wcs and ff_hot_low
+  crossings: still running after signoff's 30 minutes, where the other five
+  crossings took about 100 s (make crossings on 4685e74). The same decks on
+  Sparse 1.3 with abstol 1e-13 finish in 76-106 s with glitch_ok = 1. The
+  whole-circuit decks (ramp, cycle, plain) converged at all seven crossings
+  under KLU. Fix: benches/delay.sp selects Sparse 1.3, with its reason, and
+  the README suggests it for single-block decks driven by ideal sources.
