@@ -30,9 +30,13 @@ vp_tend p_tend 0 {tend}
 vtick tick 0 pulse(0 1m {tup} 10n 10n 90n 0.2u 500)
 rtick tick 0 1meg
 
-* trtol 1: a tighter truncation-error bound; with the default 7 one run
-* stopped after the rail's return
-.option trtol=1
+* The truncation-error bound is ngspice's default (trtol 7). The deck once
+* set trtol 1, after one run stopped after the rail's return under the
+* solver settings of that time; with the project's present options the six
+* CI runs and the fourteen at the seven crossings converge without it; at the
+* typical corner the overshoot and the release delay agree to 0.01 and the
+* run takes about 0.75 of the time (doc/design-notes.md, "Brown-out bench:
+* trtol").
 .tran 0.1u {tend} 0 0.5u
 
 .control

@@ -5,18 +5,27 @@ Estrix trip bench: falling trip and hysteresis on a slow rail sweep
 
 .param vtop = 2.96
 .param rate = 500
+.param tramp = 10u
 .param thold = 20u
+.param pup = 0
 .param tsw = {thold + (vdd - vtop)/5000}
 .param rise = 1
 
 * rail: from the operating point at {vdd}, held 20 us, down at 5 V/ms to just
 * above the trip window, then swept at 0.5 V/ms; the sweep turns 40 us after
 * RESET_N asserts, so a run spends its time near its own trips
-* The run starts released from the DC operating point, which the DC sweep
-* row bandgap_one_state shows to be the only one from a 2.2 V rail up. The
-* control block checks it: VREF at t = 0 within 0.5% of VREF at the end of
+* Start, up to 100 C: released from the DC operating point, which the DC
+* sweep row bandgap_one_state shows to be the only one from a 2.2 V rail up;
+* the control block checks VREF at t = 0 within 0.5% of VREF at the end of
 * the hold, and RESET_N high, or the run prints no figure.
-vsup vsrc vmid pwl(0 {vdd} {thold} {vdd} {tsw} {vtop})
+* Start above 100 C (pup = 1): a 10 us power-up from 0 V with no operating
+* point, held 250 us; the check is then VREF at the end of the hold within
+* 0.5% of VREF 100 us earlier, and RESET_N high at the end of the hold. At
+* 125 C the kit's npn13G2 needs gmin stepping for an operating point (one
+* diode-connected device does), and over 30 fast_hot mismatch samples that
+* failed for one or two whatever the first guess (doc/design-notes.md,
+* "The operating point at 125 C"); the power-up converged for all 30.
+vsup vsrc vmid pwl(0 {vdd*(1 - pup)} {tramp} {vdd} {thold} {vdd} {tsw} {vtop})
 bsweep vmid 0 v = v(sweep)
 rsrc vsrc vdd 1
 xdut vdd 0 rst estrix
@@ -55,21 +64,40 @@ cpace pace 0 1p
 vp_thold p_thold 0 {thold}
 vp_tsw p_tsw 0 {tsw}
 vp_rise p_rise 0 {rise}
+vp_pup p_pup 0 {pup}
 
-.save v(vdd) v(rst) v(xdut.vref) v(xdut.cok) v(xdut.dok) v(turn) v(done) v(p_thold) v(p_tsw) v(p_rise)
-.tran 0.5u 3m 0 1u
+.save v(vdd) v(rst) v(xdut.vref) v(xdut.cok) v(xdut.dok) v(turn) v(done) v(p_thold) v(p_tsw) v(p_rise) v(p_pup)
 
 .control
+* $temp is the circuit's temperature (.temp)
+if $temp gt 100
+  alterparam pup = 1
+  alterparam thold = 250u
+  reset
+end
 stop when v(done) > 1
-run
+if $temp gt 100
+  tran 0.5u 3m 0 1u uic
+else
+  tran 0.5u 3m 0 1u
+end
 let thold = v(p_thold)[0]
 let tsw = v(p_tsw)[0]
 let full = v(p_rise)[0]
+let pup = v(p_pup)[0]
 
-* start from the operating point: settled and released
-let vref0 = v(xdut.vref)[0]
-let rst0 = v(rst)[0]
-let vdd0 = v(vdd)[0]
+* settled and released: at t = 0 from the operating point, or at the end of
+* the hold after a power-up
+if pup gt 0.5
+  let tref = thold - 100u
+  meas tran vref0 find v(xdut.vref) at=$&tref
+  meas tran rst0 find v(rst) at=$&thold
+  meas tran vdd0 find v(vdd) at=$&thold
+else
+  let vref0 = v(xdut.vref)[0]
+  let rst0 = v(rst)[0]
+  let vdd0 = v(vdd)[0]
+end
 meas tran vref_hold find v(xdut.vref) at=$&thold
 let start_err_pct = 100*abs(vref0 - vref_hold)/vref_hold
 echo "start_err_pct = $&start_err_pct"

@@ -827,3 +827,67 @@ stopped on 3 of 24 ramps, and one VREG collapse remained at 0.92 V.
   whole-circuit decks (ramp, cycle, plain) converged at all seven crossings
   under KLU. Fix: benches/delay.sp selects Sparse 1.3, with its reason, and
   the README suggests it for single-block decks driven by ideal sources.
+
+## The operating point at 125 C
+
+- **CI of 257150d failed**: 2 of the trip bench's 60 mismatch runs at the
+  corners gave no figure (fast_hot, sample 18, rise 0 and 1): dynamic and
+  true gmin stepping, source stepping and the transient fallback all
+  failed, the last with a singular matrix at a resistor's internal node in
+  the core (x33). Every other row was met.
+- **Cause, in the kit's npn13G2 at 125 C.** One diode-connected npn13G2 fed
+  from 1 V through 100 kOhm needs gmin stepping for its operating point at
+  125 C, and converges by Newton alone at -40, 50, 75 and 100 C (6-16
+  iterations); it does so with itl1 3000, gmin 1e-10, abstol 1e-12, reltol
+  1e-3, vntol 1e-5, rshunt 1e9 or Sparse 1.3 as well, and converges at 125 C
+  by Newton alone (20 iterations) from a .nodeset of its base, or with its
+  substrate node s1 tied to ground through 1 Ohm in place of the model's
+  400 Ohm. So every operating point of the whole circuit at 125 C goes
+  through gmin stepping: in the trip bench 38 s of a 50 s run, after 300
+  Newton iterations from the guess that converge at -40 C and 27 C in 2-4 s.
+- **No first guess made gmin stepping safe at 125 C.** Operating points of
+  the trip bench's circuit at fast_hot for mismatch samples 1-30 (op-only
+  decks): the guess of every node (benches/released.inc) failed at samples
+  18 and 29, the nodes down to the blocks' nets (304 of 1160) at 13, no
+  guess at 18 and 29, and no guess in signoff's own runs at 5 and two more.
+  With the 304-node guess, gminfactor 4 failed at 20 and 28 (and, in whole
+  runs, at two slow_cold samples); itl1 100 and srcsteps 20 changed
+  nothing; Sparse 1.3 failed at two samples; source stepping alone failed
+  at all 30; the transient fallback run from the guess for 10 us ended with
+  RESET_N asserted, and for 100 us short of settled.
+- **Fix: above 100 C the trip bench powers up.** Its control block reads
+  the circuit's temperature ($temp, from .temp) and above 100 C sets pup = 1
+  and thold = 250 us (alterparam, reset) and runs the transient with uic:
+  no operating point, the rail from 0 V to the corner's supply in 10 us,
+  held 250 us. The run then checks VREF at the end of the hold within 0.5%
+  of VREF 100 us earlier and RESET_N high at the end of the hold. Up to
+  100 C the bench starts from the operating point with the guess of every
+  node, as before. Results: the same falling trips at the three corners'
+  125 C runs as from the operating point (2.8414, 2.8534 and 2.8735 V at
+  fast_hot, typical and slow_cold), and the 60 mismatch runs at slow_cold
+  and fast_hot (rise 0) with the six temperature runs there all converge,
+  34 CPU-minutes for the 66 at 8 at once (signoff sim of the working tree
+  on 257150d). An earlier try that powered
+  up at every temperature lost slow_cold sample 27 to "timestep too small"
+  at 113 us in a core npn, and took 40 CPU-minutes for the same 66 runs.
+- The ripple, step and brownout benches still start from the operating
+  point at 125 C: they run at the nominal corners only, where it converged
+  in every CI run. The README tells users to power up their decks above
+  100 C rather than start from the operating point.
+
+## Brown-out bench: trtol
+
+- The brownout deck set trtol 1 after one run stopped after the rail's
+  return under the solver settings of that time (Sparse 1.3, the default
+  abstol). With the project's present options the deck converges without
+  it at the three CI corners (6 runs) and at the seven crossings (14 runs).
+  At the typical corner the figures agree (overshoot 3.2708 and 3.2710%,
+  release 119.42 and 119.41 us; RESET_N's minimum after release 6 mV lower)
+  and a run took 86-92 s at 6 at once against 116 s with trtol 1 at 4 at
+  once. The deck now keeps ngspice's default.
+- **The brown-out overshoot row misses at the ff_cold crossing**: VREF
+  peaks 6.70% over its level before the brown-out on the return with 1 us
+  edges (limit 5%; 2.66% with 10 us edges), with trtol 1 and without it. It
+  is met at the three CI corners (at most 4.45%, fast_hot). The brownout
+  bench is now among the crossings' benches; the miss is listed in
+  signoff/pending as crossing-ff_cold-brownout and is not mended.
