@@ -6,7 +6,7 @@ existed (DR-1 to DR-9), the plan again for two cases worked through in
 simulation (cases 1 and 2), the first circuit with the plan's second
 revision (R-1 to R-10, RV-1), and the whole circuit once the specification
 was built, with supply profiles that the benches did not cover (S-1 to
-S-7). The table below holds every fault that these
+S-9). The table below holds every fault that these
 reviews showed, with its fix and the bench or run that covers it.
 
 A fault is *serious* when the part fails a requirement in use or a bench
@@ -383,6 +383,30 @@ fast_hot.
        Bandgap core layout).
      - make plot-cycle; tests/test_plot_cycle.py
      - shown
+   * - S-8
+     - Operating points at 125 C. The kit's npn13G2 needs gmin stepping for
+       an operating point at 125 C (one diode-connected device does), and
+       for the whole circuit that failed for one or two of 30 fast_hot
+       mismatch samples whatever the first guess: CI of 257150d lost the
+       trip bench's sample 18 there.
+     - serious
+     - Above 100 C the trip bench powers up from 0 V (uic, 10 us ramp, 250
+       us hold) instead of starting from the operating point, and checks
+       VREF settled and RESET_N released at the end of the hold; the README
+       tells users to do the same. The ripple, step and brownout benches,
+       at the nominal corners only, still start from the operating point.
+     - rows trip_fall_mismatch_corners, trip_fall, hysteresis
+       (design notes, The operating point at 125 C)
+     - shown on the schematic in signoff sim runs; CI pending
+   * - S-9
+     - The brown-out overshoot at the ff_cold crossing: VREF peaks 6.70%
+       over its level before the brown-out on a return with 1 us edges
+       (limit 5%).
+     - moderate
+     - None yet: met at the three CI corners (at most 4.45%); listed in
+       signoff/pending as crossing-ff_cold-brownout.
+     - brownout bench in make crossings (runs/crossings.log)
+     - open
 
 Second review of the plan
 -------------------------
