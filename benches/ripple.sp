@@ -3,13 +3,17 @@ Estrix ripple bench: no false reset under square ripple on the rail
 * row bandgap_one_state shows it to be the only one from a 2.2 V rail up;
 * the control block checks VREF and RESET_N at t = 0). After 10 us the rail carries 300 mV
 * peak-to-peak square ripple with 10 ns edges, watched for 22 periods or
-* 200 us, whichever is longer. The power-up under ripple is the ripup bench's.
+* 100 us, whichever is longer. At 1 MHz the lowest RESET_N and VCAP over the
+* first 100 us equal those over the next 100 us within 6 uV, and VREF's mean
+* within 1 uV, at six corner and temperature pairs (doc/design-notes.md,
+* "Ripple bench: its window"). The power-up under ripple is the ripup
+* bench's.
 .include ip/bandgap.spice
 .include ip/estrix.spice
 .include benches/released.inc
 
 .param tr0 = 10u
-.param tend = {tr0 + max(200u, 22/fripple)}
+.param tend = {tr0 + max(100u, 22/fripple)}
 vsup vsrc vmid pwl(0 {vdd} {tend} {vdd})
 vrip1 vmid vm2 pulse(0 0.15 {tr0} 10n 10n 1 2)
 vrip2 vm2 0 pulse(0 -0.3 {tr0 + 0.5/fripple} 10n 10n {0.5/fripple - 10n} {1/fripple})

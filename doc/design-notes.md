@@ -891,3 +891,20 @@ stopped on 3 of 24 ramps, and one VREG collapse remained at 0.92 V.
   is met at the three CI corners (at most 4.45%, fast_hot). The brownout
   bench is now among the crossings' benches; the miss is listed in
   signoff/pending as crossing-ff_cold-brownout and is not mended.
+
+## Ripple bench: its window
+
+- The ripple bench watched the rail's ripple for 22 periods or 200 us,
+  whichever is longer; at 1 MHz that is 200 periods of 10 ns edges, and
+  those nine runs took 19 of the bench's 23 CPU-minutes in the fresh-clone
+  CI of 28ee4df. Windowed measurements added to copies of that run's 1 MHz
+  decks (slow_cold at -40 and 125 C, typical at -40 and 125 C, fast_hot at
+  -40 and 125 C): the lowest RESET_N and the lowest VCAP over 10-110 us
+  equal those over 110-210 us within 6 uV, and VREF's mean over 60-110 us
+  equals its mean over 110-210 us within 1 uV (at slow_cold, 125 C, the mean
+  over 10-60 us was 13 uV lower). The circuit is in its steady state under
+  the ripple within the first 50 us, so the bench now watches 22 periods or
+  100 us, whichever is longer: the 100 kHz runs are unchanged (220 us) and
+  the 1 MHz runs watch 100 periods. The row's worst figure (3.17256 V,
+  fast_hot, 100 kHz, 125 C) is unchanged; the 18 runs took 14.4
+  CPU-minutes at 8 at once (signoff sim of the working tree on 28ee4df).
