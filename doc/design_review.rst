@@ -369,9 +369,14 @@ fast_hot.
        benches save only the nodes they read; ngspice's KLU solver in the
        project's options. The new rows and the mended circuit had raised
        the run to 359 CPU-minutes (fee6179); the fresh-clone run of bc97e4e
-       took 291 (the trip bench 76 instead of 157).
+       took 291 (the trip bench 76 instead of 157). Then: above 100 C the
+       trip bench powers up instead of spending 38 s in gmin stepping (S-8),
+       the brownout deck keeps ngspice's default trtol, and the ripple
+       bench watches 100 us rather than 200 us at 1 MHz, where the figures
+       settle within the first 50 us. Fresh-clone runs: 28ee4df 152
+       CPU-minutes, 4be52b5 128.
      - the fresh-clone CI run named in the README
-     - open: 291 CPU-minutes against 125
+     - open: 128 CPU-minutes, under the 150 limit and 3 over the 125 aim
    * - S-7
      - doc/plots/cycle.png named a folder that no longer exists and said
        "schematic" although the core is extracted. Restoring the
@@ -397,7 +402,8 @@ fast_hot.
        at the nominal corners only, still start from the operating point.
      - rows trip_fall_mismatch_corners, trip_fall, hysteresis
        (design notes, The operating point at 125 C)
-     - shown on the schematic in signoff sim runs; CI pending
+     - shown: fresh-clone CI runs of 28ee4df and 4be52b5, every run
+       converged, 44 of 44 rows met
    * - S-9
      - The brown-out overshoot at the ff_cold crossing: VREF peaks 6.70%
        over its level before the brown-out on a return with 1 us edges

@@ -52,8 +52,8 @@ core_ptat_gain).
 ## Results
 
 The figures below were simulated in ngspice 45 by `signoff run
-signoff/estrix.toml` in the CI run of 2026-12-23 on a fresh clone of commit
-bc97e4e, with an empty HOME. The bandgap core is simulated from its extracted layout
+signoff/estrix.toml` in the CI run of 2026-12-24 on a fresh clone of commit
+4be52b5, with an empty HOME. The bandgap core is simulated from its extracted layout
 (capacitance only, with the schematic's selft=0 restored) and every other
 block from its schematic. The runs cover the three corners of the locked
 limits (typical: tt, 3.3 V, 27 C; slow_cold: ss, wcs passives and npn,
@@ -94,7 +94,7 @@ The project's own rows (signoff/estrix.toml), from the same run:
 | release under 100 kHz ripple from power-up; RESET_N after it | 30-200 us; >= 2.31 V | 78-168 us; >= 3.00 V |
 | release when the rail sags to 2.92 V in the delay; RESET_N after it | 30-200 us; >= 2.31 V | 77-163 us; 2.91 V |
 | releases on each power-up ramp | exactly 1 | 1 |
-| one DC state: VREF on the rail's up and down sweeps, -40, 27, 125 C | <= 0.5% | <= 0.056% |
+| one DC state: VREF on the rail's up and down sweeps, -40, 27, 125 C | <= 0.5% | <= 0.004% |
 | 10 ms ramp at -40 C: RESET_N held; releases; VREF at release | <= 0.3 V; 1; <= 0.5% | <= 0.014 V; 1; <= 0.0095% |
 | events of a plain deck (power-up, 1 V/ms fall, return) | 5 | 5 |
 | V_bg_valid (all; slow_cold) | <= 2.2 V; <= 2.1 V | 1.36-1.50 V; 1.48 V |
@@ -106,10 +106,10 @@ The project's own rows (signoff/estrix.toml), from the same run:
 | VREF overshoot after a brown-out to 1.5 V; release; RESET_N after | <= 5%; 30-200 us; >= 2.31 V | 2.0-4.4%; 85-164 us; >= 3.13 V |
 | PTAT gain of the drawn core's banks and resistors (signoff/bgcore.toml) | -0.25 to +0.45% | -0.02 to +0.27% |
 
-The run took 17393 s user and 59 s sys (291 CPU-minutes) and 42 minutes on
-8 cores, against CI's budget of 150 CPU-minutes: over budget, and still open
-(doc/design-notes.md, Operating points at -40 C, the solver, and CI's CPU
-time).
+The run took 7667 s user and 33 s sys (128 CPU-minutes) and 19 minutes on
+8 cores: inside CI's limit of 150 CPU-minutes, and 3 over the 125 aimed at
+to leave room for the run-to-run spread of about 10% (doc/design-notes.md,
+The operating point at 125 C, and Ripple bench: its window).
 
 ## Model of errors and noise
 

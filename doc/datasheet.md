@@ -78,7 +78,7 @@ whole circuit in ngspice with the bandgap core from its extracted layout
 the model of errors and noise with its parameters from block simulations at
 the corner, on the same netlists. The runs: *CI* is `signoff run
 signoff/estrix.toml` in the CI run recorded in runs/signoff-table.md
-(fresh clone of commit bc97e4e);
+(fresh clone of commit 4be52b5);
 *sweep* is runs/model-sweep.log (`make model-sweep`); *mismatch* is
 runs/trip-mismatch.log (`make trip-mismatch`).
 

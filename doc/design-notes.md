@@ -908,3 +908,19 @@ stopped on 3 of 24 ramps, and one VREG collapse remained at 0.92 V.
   the 1 MHz runs watch 100 periods. The row's worst figure (3.17256 V,
   fast_hot, 100 kHz, 125 C) is unchanged; the 18 runs took 14.4
   CPU-minutes at 8 at once (signoff sim of the working tree on 28ee4df).
+
+- **CI after these changes** (fresh clones, empty HOME, idle 8-core
+  machine): 28ee4df (the trip bench's power-up above 100 C, brownout's
+  trtol) exited 0 with every run converged, 44 of 44 rows met and SIGNOFF
+  OPEN on startup_kick_open alone, in 9075 s user and 38 s sys (152
+  CPU-minutes) and 22 minutes; 4be52b5 (this window as well) the same
+  verdicts in 7667 s user and 33 s sys (128 CPU-minutes) and 19 minutes.
+  Summed run times by bench in the second (minutes at 8 at once): trip 38.6
+  (99 runs), ripple 15.7, between 9.0, brownout 8.7, ramp 8.1, ripup 7.9,
+  dcsweep 7.1, dip 5.9, cycle 4.1, plain 3.1, the rest 5.7, and the faults'
+  runs 13.5. The same benches took about twice as long in the run of
+  bc97e4e; part of that gap is the changes here (the trip bench's hot
+  operating points, the ripple window) and part is not accounted for:
+  between and ripup, unchanged since, took 21 and 19 minutes then and 9
+  and 8 now. A run's time at 8 at once was also 1.4-1.6 times its time
+  alone here (a fast_hot trip run: 33-35 s alone, 45-54 s among eight).
