@@ -921,6 +921,6 @@ stopped on 3 of 24 ramps, and one VREG collapse remained at 0.92 V.
   runs 13.5. The same benches took about twice as long in the run of
   bc97e4e; part of that gap is the changes here (the trip bench's hot
   operating points, the ripple window) and part is not accounted for:
-  between and ripup, unchanged since, took 21 and 19 minutes then and 9
-  and 8 now. A run's time at 8 at once was also 1.4-1.6 times its time
+  between and ripup, whose decks are unchanged since (the project's options
+  have gained abstol 1e-13), took 21 and 19 minutes then and 9 and 8 now. A run's time at 8 at once was also 1.4-1.6 times its time
   alone here (a fast_hot trip run: 33-35 s alone, 45-54 s among eight).
