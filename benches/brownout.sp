@@ -34,9 +34,9 @@ rtick tick 0 1meg
 * set trtol 1, after one run stopped after the rail's return under the
 * solver settings of that time; with the project's present options the six
 * CI runs and the fourteen at the seven crossings converge without it; at the
-* typical corner the overshoot and the release delay agree to 0.01 and the
-* run takes about 0.75 of the time (doc/design-notes.md, "Brown-out bench:
-* trtol").
+* typical corner the overshoot agrees to 0.001% and the release delay to
+* 0.01 us, and the run takes about 0.75 of the time (doc/design-notes.md,
+* "Brown-out bench: trtol").
 .tran 0.1u {tend} 0 0.5u
 
 .control

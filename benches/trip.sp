@@ -11,9 +11,10 @@ Estrix trip bench: falling trip and hysteresis on a slow rail sweep
 .param tsw = {thold + (vdd - vtop)/5000}
 .param rise = 1
 
-* rail: from the operating point at {vdd}, held 20 us, down at 5 V/ms to just
-* above the trip window, then swept at 0.5 V/ms; the sweep turns 40 us after
-* RESET_N asserts, so a run spends its time near its own trips
+* rail: held at {vdd} until thold (20 us from the operating point, 250 us
+* after a power-up), down at 5 V/ms to just above the trip window, then
+* swept at 0.5 V/ms; the sweep turns 40 us after RESET_N asserts, so a run
+* spends its time near its own trips
 * Start, up to 100 C: released from the DC operating point, which the DC
 * sweep row bandgap_one_state shows to be the only one from a 2.2 V rail up;
 * the control block checks VREF at t = 0 within 0.5% of VREF at the end of
