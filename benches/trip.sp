@@ -24,7 +24,7 @@ Estrix trip bench: falling trip and hysteresis on a slow rail sweep
 * 0.5% of VREF 100 us earlier, and RESET_N high at the end of the hold. At
 * 125 C the kit's npn13G2 needs gmin stepping for an operating point (one
 * diode-connected device does), and over 30 fast_hot mismatch samples that
-* failed for one or two whatever the first guess (doc/design-notes.md,
+* failed for one or two with each first guess tried (doc/design-notes.md,
 * "The operating point at 125 C"); the power-up converged for all 30.
 vsup vsrc vmid pwl(0 {vdd*(1 - pup)} {tramp} {vdd} {thold} {vdd} {tsw} {vtop})
 bsweep vmid 0 v = v(sweep)

@@ -392,7 +392,7 @@ fast_hot.
      - Operating points at 125 C. The kit's npn13G2 needs gmin stepping for
        an operating point at 125 C (one diode-connected device does), and
        for the whole circuit that failed for one or two of 30 fast_hot
-       mismatch samples whatever the first guess: CI of 257150d lost the
+       mismatch samples with each first guess tried: CI of 257150d lost the
        trip bench's sample 18 there.
      - serious
      - Above 100 C the trip bench powers up from 0 V (uic, 10 us ramp, 250

@@ -206,8 +206,8 @@ Above 100 C, power the deck up from 0 V instead (`.tran ... uic` with the
 rail rising from 0 V; RESET_N is released 45-177 us after the rail
 crosses the rising trip). At 125 C the kit's npn13G2 needs gmin stepping
 for an operating point, and over 30 mismatch samples at fast_hot that
-failed for one or two whatever the first guess; the power-up converged for
-all of them. Our trip bench does this above 100 C (doc/design-notes.md,
+failed for one or two with each first guess tried; the power-up converged
+for all of them. Our trip bench does this above 100 C (doc/design-notes.md,
 The operating point at 125 C).
 
 ## Tools needed
