@@ -374,9 +374,10 @@ fast_hot.
        the brownout deck keeps ngspice's default trtol, and the ripple
        bench watches 100 us rather than 200 us at 1 MHz, where the figures
        settle within the first 50 us. Fresh-clone runs: 28ee4df 152
-       CPU-minutes, 4be52b5 128.
+       CPU-minutes, 4be52b5 128, 0507eed (the same decks) 102.
      - the fresh-clone CI run named in the README
-     - open: 128 CPU-minutes, under the 150 limit and 3 over the 125 aim
+     - open: 102 and 128 CPU-minutes for the same decks, under the 150
+       limit; the 125 aim held in one of the two
    * - S-7
      - doc/plots/cycle.png named a folder that no longer exists and said
        "schematic" although the core is extracted. Restoring the

@@ -924,3 +924,9 @@ stopped on 3 of 24 ramps, and one VREG collapse remained at 0.92 V.
   between and ripup, whose decks are unchanged since (the project's options
   have gained abstol 1e-13), took 21 and 19 minutes then and 9 and 8 now. A run's time at 8 at once was also 1.4-1.6 times its time
   alone here (a fast_hot trip run: 33-35 s alone, 45-54 s among eight).
+- A third fresh-clone run, of 0507eed (comments and docs changed since
+  4be52b5, no deck's statements), exited 0 with the same verdicts in 6075 s
+  user and 26 s sys (102 CPU-minutes) and 15 minutes; its run folders
+  summed to 88.6 minutes (trip 29.6, ripple 11.4). Two runs of the same
+  decks thus took 128 and 102 CPU-minutes on this machine, a spread well
+  beyond the 10% assumed for the budget.
