@@ -6,7 +6,7 @@ existed (DR-1 to DR-9), the plan again for two cases worked through in
 simulation (cases 1 and 2), the first circuit with the plan's second
 revision (R-1 to R-10, RV-1), and the whole circuit once the specification
 was built, with supply profiles that the benches did not cover (S-1 to
-S-9). The table below holds every fault that these
+S-10). The table below holds every fault that these
 reviews showed, with its fix and the bench or run that covers it.
 
 A fault is *serious* when the part fails a requirement in use or a bench
@@ -414,6 +414,14 @@ fast_hot.
        signoff/pending as crossing-ff_cold-brownout.
      - brownout bench in make crossings (runs/crossings.log)
      - open
+   * - S-10
+     - Datasheet and README: PSRR of the bandgap alone given as the circuit's,
+       deglitch from an earlier delay block, the plain deck's step given as
+       general, a mended caveat.
+     - minor
+     - Restated.
+     - model bench on 65e25a9
+     - shown
 
 Second review of the plan
 -------------------------

@@ -24,7 +24,7 @@ pre-regulator fed from the rail, with its own start-up; every MOS is sg13_hv.
        │                                  comp ── COK (1 = rail good)  │
        ├─ uvdet (npn + PMOS replica, PTAT margin, deglitched) ── DOK    │
        │  delay: blanking BGOK rises T_b = 37-54 us after DOK, falls   │
-       │   with DOK; GOOD = COK·DOK·BGOK, deglitched 0.3-0.5 us;       │
+       │   with DOK; GOOD = COK·DOK·BGOK, deglitched 0.31-0.42 us;     │
        │   GOOD = 0 latches the discharge of VCAP (3.46 pF) until VCAP │
        │   is near 0 V; GOOD = 1 charges it with ib_dly/2              │
        │  schmitt (VCAP) ── REL ── outdrv: NMOS 4u/0.5u, gate held at  │
@@ -80,7 +80,7 @@ caught (signoff/pending).
 | core amplifier loop: phase, gain margin | >= 45 deg, >= 10 dB | 70.3-71.1 deg, 18.1-18.6 dB | met |
 | bandgap started at release, both ramps | <= 1% | <= 0.19% | met |
 | model against transistors, falling trip | <= 10 mV | 0.51-0.71 mV | met |
-| reference PSRR at 100 kHz (stretch; extracted core) | >= 45 dB | 60.4-61.0 dB | printed |
+| reference PSRR at 100 kHz (stretch; extracted core; bandgap alone, without the comparator) | >= 45 dB | 60.4-61.0 dB | printed |
 | 3-sigma trip spread, 1000 model samples (stretch) | <= 2% | 1.08-1.41% | printed |
 
 The project's own rows (signoff/estrix.toml), from the same run:
@@ -170,7 +170,12 @@ corner libraries and the kit's .spiceinit, which loads the PSP and r3_cmc
 models. RESET_N is open-drain: give it a pull-up to the rail. The deck
 benches/plain.sp is such a testbench with nothing else in it: a rail source
 through 1 Ohm, 100 kOhm and 20 pF on RESET_N, a 2 us maximum step, a 20 us
-power-up, a fall at 1 V/ms to 0 V and a second power-up.
+power-up, a fall at 1 V/ms to 0 V and a second power-up. That 2 us step is
+shown for the plain bench's 20 us power-ups at the three corners (row
+plain_deck_events), not for every power-up: the ramp bench runs each ramp
+from 1 us to 100 ms with a 0.5 us maximum step, because steps of 1 to 20 us
+stopped ngspice with "timestep too small" on its 10 ms and 100 ms ramps
+(benches/ramp.sp); a deck that stops so wants a smaller maximum step.
 
 Every deck needs the project's simulator options (signoff/estrix.toml,
 [spice]):

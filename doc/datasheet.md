@@ -10,16 +10,20 @@ mismatch and a 3.135-3.6 V supply. The rail is both the supply and the input,
 so the part needs no other supply and no bias from the chip around it.
 
 The reference is an npn13G2 bandgap behind a cascoded pre-regulator fed from
-the rail, so ripple on a shared rail reaches VREF attenuated by about 60 dB
-at 100 kHz, and a deglitch of 0.35-0.52 us ignores rail dips shorter than
-that. The part is a hard macro for IHP SG13G2 at transistor level: every MOS
-is sg13_hv, the resistors are rppd and the capacitors cap_cmim.
+the rail. The bandgap alone rejects ripple on the rail by about 60 dB at
+100 kHz; in the circuit the comparator's input pair also carries VTAP's
+share of the ripple, which is the monitored rail's, into VREF, in phase with
+the rail (design notes, Model of errors and noise). GOOD falls once COK has
+stayed low for a deglitch of 0.31-0.42 us; the glitch-immunity curve below
+shows which rail dips are ignored. The part is a hard macro for IHP SG13G2
+at transistor level: every MOS is sg13_hv, the resistors are rppd and the
+capacitors cap_cmim.
 
 Features:
 - falling trip 2.85 V ±3%, untrimmed, with 104-109 mV of hysteresis
 - release delay 45-176 us after the rising trip
 - reset held from a 1.2 V rail upward on ramps from 1 us to 100 ms at the
-  three sign-off corners (a slow ramp at ff, -40 C is not: see below)
+  three sign-off corners
 - no false reset under 300 mV peak-to-peak square ripple on 3.3 V at
   100 kHz and 1 MHz
 - assertion within 2 us of a 1 us step from 3.3 V to 2.6 V
@@ -79,7 +83,10 @@ the model of errors and noise with its parameters from block simulations at
 the corner, on the same netlists. The runs: *CI* is `signoff run
 signoff/estrix.toml` in the CI run recorded in runs/signoff-table.md
 (fresh clone of commit 4be52b5);
-*sweep* is runs/model-sweep.log (`make model-sweep`); *mismatch* is
+*model bench* is `signoff sim signoff/estrix.toml model --corner CORNER`,
+one run at each corner on commit 65e25a9 (the decks that CI's model bench
+runs); *sweep* is runs/model-sweep.log (`make model-sweep`, run on commit
+2fa03f8, before the deglitch decided on its filter's fall); *mismatch* is
 runs/trip-mismatch.log (`make trip-mismatch`).
 
 | parameter | conditions | min | typ | max | unit | source |
@@ -94,13 +101,13 @@ runs/trip-mismatch.log (`make trip-mismatch`).
 | hysteresis V_TR - V_TF | as V_TF | 104.0 | 107.7 | 109.8 | mV | transistors, CI |
 | release delay | after the rail passes V_TR, 10 us and 500 us ramps | 45.6 | 74.2 | 176.8 | us | transistors, CI |
 | assertion time | 1 us step from 3.3 V to 2.6 V, to RESET_N < 0.3 V | 1.77 | | 1.97 | us | transistors, CI |
-| deglitch | COK low to GOOD low, 2.85 V rail | 0.353 | 0.427 | 0.517 | us | schematic, sweep |
+| deglitch | COK stepped low (10 ns, through 10 kOhm) to GOOD low, delay block alone, 2.85 V rail, 0.2 uA bias | 0.313 | 0.362 | 0.423 | us | schematic, model bench |
 | RESET_N low level | VDD from 1.2 V to V_TR, 10 us and 500 us ramps | | 0.016 | 0.019 | V | transistors, CI |
 | quiescent current | VDD 3.3 V, released, pull-up excluded | | 16.9 | | uA | transistors, CI |
 | reference VREF | 2.85 V rail | 1.0346 | 1.0400 | 1.0437 | V | extracted core, sweep |
-| reference PSRR | 100 kHz, rail at the corner's VDD | 60.4 | | 61.0 | dB | extracted core, CI |
+| reference PSRR | 100 kHz, rail at the corner's VDD; bandgap alone, without the comparator | 60.4 | | 61.0 | dB | extracted core, CI |
 | detector threshold V_DET | DOK rising | 2.43 | 2.57 | 2.57 | V | schematic, CI |
-| noise at the comparator input | 1 Hz to 1/(2 deglitch), estimate from .noise | 125 | 151 | 185 | uV rms | model, sweep |
+| noise at the comparator input | 1 Hz to 1/(2 deglitch), estimate from .noise | 131 | 156 | 189 | uV rms | model, model bench |
 
 ## Typical curves
 
@@ -143,7 +150,8 @@ phase with the rail (design notes, Model of errors and noise).
 ![PSRR](plots/psrr.png)
 
 **Glitch immunity.** The longest rail dip that does not assert reset against
-its depth below the falling trip (runs/glitch.log, transistors).
+its depth below the falling trip (runs/glitch.log, transistors, run on
+commit 9e47ad9, before the deglitch decided on its filter's fall).
 
 ![glitch immunity](plots/glitch.png)
 
@@ -166,21 +174,22 @@ the NMOS's threshold.
 
 ### A rail with ripple
 
-The comparator sees the rail through the divider's filter (0.2 us) and GOOD
-falls only after COK has been low for the deglitch time, 0.35-0.52 us. So
-ripple with low halves shorter than about 0.5 us (above 1 MHz for a square
-wave) is filtered, and slower ripple must keep its low level above the part's
-own falling trip, at most 2.935 V. The transistors show no false reset under
-300 mV peak-to-peak square ripple with 10 ns edges on a 3.3 V mean at 100 kHz
-and 1 MHz (lowest RESET_N 3.17 V), and a part powered up under 300 mVpp of
-100 kHz ripple on 3.135 or 3.3 V is released once. The model's chance of a
-false reset within one second of ripple (runs/model-sweep.log) is zero to
-the printed precision on a 3.3 V mean for 100-500 mVpp from 10 kHz to 10 MHz
-at every corner. On a 3.135 V mean it is still zero at 400 mVpp, but at
-500 mVpp (a low level of 2.885 V) 0.4-9% of parts reset at 10 kHz and
-100 kHz, most at slow_cold. Keep the ripple's low level
-above 2.935 V with a few millivolts to spare for noise (0.3-0.5 mV rms at
-the rail, model).
+The comparator sees the rail through the divider's filter (0.2 us), and GOOD
+falls once COK has stayed low for the deglitch time, 0.31-0.42 us from a
+deglitch filter at rest (model bench). That filter is charged and emptied
+through the same 180 kOhm (ip/delay.spice), so short lows of a train add up
+rather than each starting afresh, and the deglitch is not counted on to
+filter ripple that dips under the part's own falling trip (at most 2.935 V).
+The transistors show no false reset under 300 mV peak-to-peak square ripple
+with 10 ns edges on a 3.3 V mean at 100 kHz and 1 MHz (lowest RESET_N 3.17
+V), and a part powered up under 300 mVpp of 100 kHz ripple on 3.135 or 3.3 V
+is released once. The model's chance of a false reset within one second of
+ripple (runs/model-sweep.log) is zero to the printed precision on a 3.3 V
+mean for 100-500 mVpp from 10 kHz to 10 MHz at every corner. On a 3.135 V
+mean it is still zero at 400 mVpp, but at 500 mVpp (a low level of 2.885 V)
+0.4-9% of parts reset at 10 kHz and 100 kHz, most at slow_cold. Keep the
+ripple's low level above 2.935 V with a few millivolts to spare for noise
+(0.36-0.52 mV rms at the rail, model bench).
 
 ### Supply ramps
 
@@ -228,7 +237,8 @@ defined there either.
 - **Fast, shallow dips.** The falling edge of a rail dip pulls VREF down
   through the comparator's input pair by 8-28 mV, so a dip 50 mV under the
   falling trip goes unseen for 1.8 us at slow_cold, 2.2 us at typical and
-  more than 3 us at fast_hot (runs/glitch.log); deeper dips are seen after
+  more than 3 us at fast_hot (runs/glitch.log, run on commit 9e47ad9,
+  before the deglitch decided on its filter's fall); deeper dips are seen after
   0.2-1.2 us. No row of the specification covers such dips, and the slow
   fall of the trip bench and the 1 us step to 2.6 V both assert as
   specified.
