@@ -101,7 +101,7 @@ runs/trip-mismatch.log (`make trip-mismatch`).
 | hysteresis V_TR - V_TF | as V_TF | 104.0 | 107.7 | 109.8 | mV | transistors, CI |
 | release delay | after the rail passes V_TR, 10 us and 500 us ramps | 45.6 | 74.2 | 176.8 | us | transistors, CI |
 | assertion time | 1 us step from 3.3 V to 2.6 V, to RESET_N < 0.3 V | 1.77 | | 1.97 | us | transistors, CI |
-| deglitch | COK stepped low (10 ns, through 10 kOhm) to GOOD low, delay block alone, 2.85 V rail, 0.2 uA bias | 0.313 | 0.362 | 0.423 | us | schematic, model bench |
+| deglitch | COK stepped low (10 ns, through 10 kOhm) to GOOD low, delay block alone, 2.85 V rail, the corner's ib_dly from the bandgap deck (0.151 uA at slow_cold, 0.213 at typical, 0.314 at fast_hot) | 0.313 | 0.362 | 0.423 | us | schematic, model bench |
 | RESET_N low level | VDD from 1.2 V to V_TR, 10 us and 500 us ramps | | 0.016 | 0.019 | V | transistors, CI |
 | quiescent current | VDD 3.3 V, released, pull-up excluded | | 16.9 | | uA | transistors, CI |
 | reference VREF | 2.85 V rail | 1.0346 | 1.0400 | 1.0437 | V | extracted core, sweep |
